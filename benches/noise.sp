@@ -1,0 +1,50 @@
+* Aboline injection-node noise at code 16
+.include cells/code_decoder.spice
+.include cells/dac_array.spice
+.include cells/pixel.spice
+.include benches/parts/edge.spice
+.include benches/parts/charge_amp.spice
+
+* edge supply, reference current and gain select
+vsupply vdd 0 {vdd}
+iref iref 0 1u
+vhigh_gain hg_drive 0 {vdd}
+rhigh_gain hg_drive hg 1k
+xedge vdd 0 iref hg code0 code1 code2 code3 code4 code5 code6 code7 code sense vbamp edge
+
+* one pixel on the edge rails, inject held by a DC level through 1 kOhm
+vinject inject_drive 0 0
+rinject inject_drive inject 1k
+xpixel vdd 0 0 code sense vbamp inject 0 q pixel
+vfrontend frontend 0 {vdd}
+vq q q_in 0
+xfront q_in out frontend 0 charge_amp
+
+.csparam vdd_level = {vdd}
+.csparam code_set = 16
+.include benches/parts/code_bits.spice
+
+.control
+option sparse
+
+* integrate the inj noise with the current parked, then steered
+let slot = 0
+foreach inject_level 0 $&vdd_level
+  alter vinject dc = $inject_level
+  noise v(xpixel.inj) vsupply dec 20 1k 5meg
+  let total = onoise_total
+  set noise_total$&slot = "$&total"
+  let slot = slot + 1
+end
+
+let parked_uv = 1e6 * $noise_total0
+let steered_uv = 1e6 * $noise_total1
+let inj_noise_uvrms = sqrt(parked_uv^2 + steered_uv^2)
+echo "parked_noise_uvrms = $&parked_uv"
+echo "steered_noise_uvrms = $&steered_uv"
+echo "inj_noise_uvrms = $&inj_noise_uvrms"
+if (parked_uv <= 0) | (steered_uv <= 0)
+  echo "Error: a noise analysis gave no integrated noise"
+end
+.endc
+.end

@@ -1,0 +1,29 @@
+* Row stimulus and loads
+
+.include cells/code_decoder.spice
+.include cells/dac_array.spice
+.include cells/pixel.spice
+.include benches/parts/edge.spice
+.include benches/parts/charge_amp.spice
+
+* edge supply, reference current and gain select
+vsupply vdd 0 {vdd}
+iref iref 0 1u
+vhigh_gain hg_drive 0 {vdd}
+rhigh_gain hg_drive hg 1k
+
+* edge DAC
+xedge vdd 0 iref hg code0 code1 code2 code3 code4 code5 code6 code7 code sense vbamp edge
+
+* inject drive, 1 kOhm and 1 ns edges
+vinject inject_drive 0 pulse(0 {vdd} 200n 1n 1n 5u 10u)
+rinject inject_drive inject 1k
+
+* front ends, each behind a 0 V ammeter on q
+vfrontend frontend 0 {vdd}
+vq_near q_near q_near_in 0
+xfront_near q_near_in out_near frontend 0 charge_amp
+vq_far q_far q_far_in 0
+xfront_far q_far_in out_far frontend 0 charge_amp
+
+.csparam vdd_level = {vdd}

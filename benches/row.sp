@@ -1,0 +1,7 @@
+* Aboline row at code 255, each pixel sensing its own ground
+.include benches/parts/row_netlist.spice
+.include benches/parts/row_stimulus.spice
+.csparam code_set = 255
+.include benches/parts/code_bits.spice
+.include benches/parts/row_charge.spice
+.end

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was read before any design work by readers who had no part in it and were given only the
+requirements and the plan. Each reading hunted one kind of failure (ordinary operation, limits and mode
+changes, the budgets) by working concrete cases through the plan, without simulation. A second reading of the
+plan and the specification added cases 9 and 10. The plan was changed for every case below. The last column
+names the bench, row or run that shows the case; where that part is not built yet, the case stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - With sense on the adding input of pair B and gsense on the subtracting one, the far pixel's loop
+       settles at src = code + sense - gsense. Its degeneration then sees 300 mV less twice the 32 mV drop,
+       and the far charge comes out 21% low, twice the error without compensation.
+     - high
+     - The amplifier output rises with (code - src) + (gsense - sense), so pair B takes gsense and sense.
+     - ``pixel`` bench sign test (raise gsense 10 mV, the pass source must follow within 0.2 mV, else
+       ``Error:``); ``row`` near_far_error
+   * - 2
+     - ngspice's d_cosim holds its outputs at zero while the time is zero. In .op, .dc, .ac and .noise every
+       steering line is then 0 V, both devices of each cell conduct, and the code node sits near 155 mV at
+       every code, so a flat INL sweep passes and the noise bench runs near code 127.
+     - high
+     - The decoder is synthesised by Yosys into simple gates and written as an XSPICE digital netlist, which
+       acts in every analysis. Every bench that sets a code checks its code voltage and stops with ``Error:``.
+     - ``decoder`` bench in .op, .dc and .tran; code check in ``row``, ``row_uncompensated``, ``inl``,
+       ``noise``
+   * - 3
+     - With the degeneration returning on gsense, the reference case sends both pixels' current down the sense
+       line, so the uncompensated figure measures the sense wire, and a drawn cell merges gsense with gnd
+       through the substrate.
+     - medium
+     - The degeneration and the pass-device body return to gnd inside the cell. gsense reaches only pair B's
+       gate, and the row ties it.
+     - ``row_uncompensated`` (uncompensated_error); LVS of the drawn pixel (pending)
+   * - 4
+     - A pedestal that scales with the gain select gives 4.6 mV at low gain, 2.3 sigma of a 2 mV offset, so
+       about 1.5 pixels a row inject nothing at code 0, a 4 LSB INL error that no binding row sees.
+     - medium
+     - Ten high-gain units from a branch that the gain select does not switch, about 11.4 mV in both gains.
+     - ``dac`` bench prints the pedestal in both gains; the recorded 10-sample low-gain INL run at fast_hot
+       (pending)
+   * - 5
+     - The amplifiers' own 3 uA per pixel was missing from the row drop (41.6 mV at code 255, not 32 mV), and a
+       weak-inversion bias from an edge-referenced ``vbamp`` falls to 26% at the far pixel.
+     - medium
+     - Stand-ins draw the amplifier current through a ``vbamp``-gated PMOS. The amplifier bias devices run in
+       strong inversion and keep at least 50% of their current at the far pixel.
+     - ``row`` prints the far-end drop; ``loop`` runs the far pixel at its true bias
+   * - 6
+     - Pair A sits 0.26 to 0.34 V above pair B. Uncascoded tails then differ by that voltage over their Early
+       voltage, and at 0.12% of error per 1% of tail ratio the 0.5% row needs an Early voltage of 10 V.
+     - medium
+     - Both tails are cascoded, pair B's cascode gate on the code line. The tail ratio must stay within 2%.
+     - ``row`` prints the tail ratio of the near and far amplifiers; near_far_error at every corner
+   * - 7
+     - Stand-in pixels drawn as unit strings put 1,700 to 3,500 kit devices in the row deck, 81 to 282 s of
+       expansion and up to 3.5 GB a run.
+     - medium
+     - Stand-ins are lumped: one pass device, one resistor each for the degeneration and the load, one bias
+       PMOS.
+     - The row generator and the ``row`` bench print the kit-device count
+   * - 8
+     - A model compared with an operating point is circular, because the charge then comes from the model's
+       own load and capacitor, and it sits 1% off before any real model error.
+     - medium
+     - The model bench compares with its own whole-row transient, and the front-end loss is a parameter
+       from the pixel transient.
+     - model_agreement (pending: the model is not built yet)
+   * - 9
+     - Charge taken as the current through the injection capacitor misses coupling that bypasses it. A drawn,
+       masked pixel with 10 aF from the inject line to ``q`` puts about 1 LSB into the front end at 1.98 V,
+       while the capacitor's own current integrates to about zero, so ``masked_charge_lsb`` reads near 0.
+     - high
+     - Every bench measures charge as the integral of the total current leaving ``q`` into the charge
+       amplifier, through a 0 V bench ammeter. The masked row must also run on the extracted pixel.
+     - ``mask``, ``pixel`` and ``row`` benches; ``mask`` on the extracted pixel (pending until the layout
+       exists)
+   * - 10
+     - The 0.5% near-to-far limit binds on the extracted core, but a configuration that judges the drawn pixel
+       alone never sees the 42 mV across each input pair. A layout that unbalances the tails by 5% gives 0.6%
+       in the row while every single-pixel figure passes.
+     - high
+     - The analog configuration of the drawn pixel must also run the ``row`` bench with the extracted netlist
+       as the near and the far pixel, and hold near_far_error there at every corner.
+     - Pending until the layout exists
