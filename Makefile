@@ -1,0 +1,5 @@
+PYTHON ?= python3
+
+.PHONY: decoder
+decoder:
+	$(PYTHON) scripts/write_decoder.py
