@@ -1,0 +1,78 @@
+Pixel loop stability at the far end of the row
+.include benches/parts/charge_amp.spice
+
+* Supply the far pixel through the row drop
+vsupply vdd 0 {vdd}
+vlocal vdd pixel_vdd 41.6m
+vground pixel_ground 0 41.6m
+
+* Build vbamp from 1 uA at the edge
+xbias vbamp vbamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ibias vbamp 0 1u
+
+* Drive the code line like the DAC
+icode 0 code 132.5u
+xcoderes code 0 0 sky130_fd_pr__res_high_po_1p41 l=8.6
+
+vmask mask 0 0
+vinject inject_drive 0 0
+rinject inject_drive inject 1k
+
+* Wire the pixel from its leaves to reach pair A's src input
+* The pixel level's wiring and wire loads are repeated here with the loop opened at the DDA's src pin.
+* A 0 V series source injects the test signal; the pin is a MOS gate, so its impedance dwarfs the source node's.
+xdda pixel_vdd pixel_ground vbamp code dda_src pixel_ground 0 gate dda
+xpass d gate src pixel_ground pass_stage
+xpulser pixel_vdd pixel_ground inject mask d inj q pulser
+cgate gate pixel_ground 2f
+csrc src pixel_ground 3f
+cd d pixel_ground 2f
+cinj inj pixel_ground 3f
+vtest dda_src src dc 0 ac 1
+
+vammeter q amp_in 0
+xamp amp_in amp_out vdd 0 charge_amp
+
+.control
+set num_threads=1
+op
+let high = v(vdd)
+set inject_high = "$&high"
+set worst_margin = 1000
+set worst_unity = 0
+foreach code 0 16 255
+  let current = ($code + 10)*0.5e-6
+  let drop = 10.6e-3 + 31e-3*$code/255
+  alter icode dc = $&current
+  alter vlocal dc = $&drop
+  alter vground dc = $&drop
+  foreach level 0 $inject_high
+    alter vinject dc = $level
+    op
+    let code_mv = v(code)*1000
+    let inj_dc = v(inj)
+    set code_value = "$&code_mv"
+    set inj_value = "$&inj_dc"
+    ac dec 40 100 1g
+    let gain = -v(src)/v(dda_src)
+    let gain_db = db(gain)
+    let phase = 180/pi*cph(gain)
+    let unity = -1
+    meas ac unity when gain_db=0 fall=1
+    if (unity < 0)
+      echo "Error: no unity crossing at code $code, inject $level"
+    end
+    meas ac phase_unity find phase at=unity
+    let margin = 180 + phase_unity
+    let unity_khz = unity/1000
+    echo "case code $code, code voltage $code_value mV, inject $level, inj $inj_value V: $&margin deg at $&unity_khz kHz"
+    if (margin < $worst_margin)
+      set worst_margin = "$&margin"
+      set worst_unity = "$&unity_khz"
+    end
+  end
+end
+echo "phase_margin_deg = $worst_margin"
+echo "unity_gain_khz = $worst_unity"
+.endc
+.end

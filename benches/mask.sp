@@ -1,0 +1,55 @@
+Masked pixel charge beside an enabled pixel
+.include cells/pixel.spice
+.include benches/parts/charge_amp.spice
+
+vsupply vdd 0 {vdd}
+
+* Build vbamp from 1 uA
+xbias vbamp vbamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ibias vbamp 0 1u
+
+* Drive the code line like the DAC at code 255
+icode 0 code 132.5u
+xcoderes code 0 0 sky130_fd_pr__res_high_po_1p41 l=8.6
+
+* Share the inject line, mask one pixel
+vinject inject_drive 0 pulse(0 {vdd} 1u 1n 1n 2u 10u)
+rinject inject_drive inject 1k
+venable enable_mask 0 0
+vmask masked_mask 0 {vdd}
+
+xenabled vdd 0 0 code 0 vbamp inject enable_mask enabled_q pixel
+venabled enabled_q enabled_in 0
+xenabled_amp enabled_in enabled_out vdd 0 charge_amp
+
+xmasked vdd 0 0 code 0 vbamp inject masked_mask masked_q pixel
+vmasked masked_q masked_in 0
+xmasked_amp masked_in masked_out vdd 0 charge_amp
+
+.control
+set num_threads=1
+save v(code) i(venabled) i(vmasked)
+tran 1n 3u 0 2n
+
+* Check the code voltage
+meas tran code_v find v(code) at=0.9u
+let code_mv = code_v*1000
+echo "code_voltage_mv = $&code_mv"
+if (abs(code_mv - 300) > 60)
+  echo "Error: code voltage $&code_mv mV far from 300 mV"
+end
+
+* Integrate both charges up to the falling edge
+meas tran enabled_charge integ i(venabled) from=0.95u to=2.95u
+meas tran masked_charge integ i(vmasked) from=0.95u to=2.95u
+let enabled_fc = abs(enabled_charge)*1e15
+let masked_ac = masked_charge*1e18
+echo "enabled_charge_fc = $&enabled_fc"
+echo "masked_charge_ac = $&masked_ac"
+if (enabled_fc < 1)
+  echo "Error: enabled pixel injected no charge"
+end
+let masked_lsb = abs(masked_charge)/(abs(enabled_charge)/265)
+echo "masked_charge_lsb = $&masked_lsb"
+.endc
+.end

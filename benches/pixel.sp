@@ -1,0 +1,66 @@
+Pixel full-scale charge and ground sense sign
+.include cells/pixel.spice
+.include benches/parts/charge_amp.spice
+.param code = 255
+
+* Supply the pixel through an ammeter
+vsupply vdd 0 {vdd}
+vpixel vdd pixel_vdd 0
+
+* Build vbamp from 1 uA
+xbias vbamp vbamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ibias vbamp 0 1u
+
+* Drive the code line like the DAC
+* The unit current into one kit segment is the DAC's Thevenin source behind 2.26 kOhm.
+icode 0 code {(code+10)*0.5u}
+xcoderes code 0 0 sky130_fd_pr__res_high_po_1p41 l=8.6
+
+* Hold gsense at ground, inject once
+vgsense gsense 0 0
+vmask mask 0 0
+vinject inject_drive 0 pulse(0 {vdd} 1u 1n 1n 2u 10u)
+rinject inject_drive inject 1k
+
+xpixel pixel_vdd 0 gsense code 0 vbamp inject mask q pixel
+vammeter q amp_in 0
+xamp amp_in amp_out vdd 0 charge_amp
+
+.control
+set num_threads=1
+save v(code) i(vammeter) v(xpixel.src) v(xpixel.inj) v(amp_out)
+tran 1n 3u 0 2n
+
+* Check the code voltage
+meas tran code_v find v(code) at=0.9u
+let code_mv = code_v*1000
+echo "code_voltage_mv = $&code_mv"
+let expected = (255+10)*1.132
+if (abs(code_mv - expected) > 0.2*expected)
+  echo "Error: code voltage $&code_mv mV far from $&expected mV"
+end
+
+* Integrate the charge leaving q
+meas tran q_early integ i(vammeter) from=0.95u to=2.0u
+meas tran q_late integ i(vammeter) from=0.95u to=2.95u
+let fs_charge = abs(q_late)*1e15
+echo "fs_charge_fc = $&fs_charge"
+let settle_ppm = abs(q_late - q_early)/abs(q_late)*1e6
+echo "settle_error_ppm = $&settle_ppm"
+if (fs_charge < 1)
+  echo "Error: no charge measured"
+end
+
+* Raise gsense by 10 mV and watch the pass source
+op
+let src0 = v(xpixel.src)
+set src0_value = "$&src0"
+alter vgsense dc = 0.01
+op
+let follow = (v(xpixel.src) - $src0_value)*1000
+echo "gsense_follow_mv = $&follow"
+if (follow < 9.8)
+  echo "Error: pass source moved $&follow mV for 10 mV of gsense"
+end
+.endc
+.end
