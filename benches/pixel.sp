@@ -28,7 +28,7 @@ xamp amp_in amp_out vdd 0 charge_amp
 
 .control
 set num_threads=1
-save v(code) i(vammeter) v(xpixel.src) v(xpixel.inj) v(amp_out)
+save v(code) i(vammeter) v(xpixel.src) v(xpixel.inj) v(q) v(amp_out)
 tran 1n 3u 0 2n
 
 * Check the code voltage
@@ -50,6 +50,18 @@ echo "settle_error_ppm = $&settle_ppm"
 if (fs_charge < 1)
   echo "Error: no charge measured"
 end
+
+* Report the load step and how far q moved
+meas tran inj_before find v(xpixel.inj) at=0.95u
+meas tran inj_after find v(xpixel.inj) at=2.9u
+meas tran q_before find v(q) at=0.95u
+meas tran q_after find v(q) at=2.9u
+let inj_step_mv = (inj_before - inj_after)*1000
+let q_step_mv = (q_before - q_after)*1000
+echo "inj_step_mv = $&inj_step_mv"
+echo "q_step_mv = $&q_step_mv"
+let loss_pct = q_step_mv/inj_step_mv*100
+echo "front_end_loss_pct = $&loss_pct"
 
 * Raise gsense by 10 mV and watch the pass source
 op

@@ -19,8 +19,10 @@ xsink out nbias ground ground sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd
 * Integrate on the feedback capacitor
 xfeedback out in sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 52 fF, 0.1 V for the full-scale charge
 
-* Reset slowly in deep weak inversion
-* The gate sits at the input's rest level, so the device carries tens of pA and the reset takes microseconds.
-xreset out casp in vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and narrow for a high resistance
+* Reset continuously through a long device just above threshold
+* A weak-inversion reset of a few pA loses the operating point to gmin, so this one is stronger.
+* Its gate sits a fixed bench offset under the input's rest level, so the reset follows the corner.
+vresetshift casp resetgate 0.55
+xreset out resetgate in vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and narrow, MOhms against the feedback capacitor
 
 .ends charge_amp
