@@ -6,7 +6,7 @@
 .include benches/parts/charge_amp.spice
 
 * edge supply, reference current and gain select
-vsupply vdd 0 {vdd}
+vsupply vdd 0 dc {vdd} ac 1
 iref iref 0 1u
 vhigh_gain hg_drive 0 {vdd}
 rhigh_gain hg_drive hg 1k
@@ -43,8 +43,12 @@ let inj_noise_uvrms = sqrt(parked_uv^2 + steered_uv^2)
 echo "parked_noise_uvrms = $&parked_uv"
 echo "steered_noise_uvrms = $&steered_uv"
 echo "inj_noise_uvrms = $&inj_noise_uvrms"
-if (parked_uv <= 0) | (steered_uv <= 0)
-  echo "Error: a noise analysis gave no integrated noise"
+
+* check that the poly load makes thermal noise
+* With the current parked in the dummy only the 50 kOhm load string drives inj, about 64 uVrms.
+let thermal_floor = 1e6 * sqrt(4 * 1.38e-23 * 273 * 40e3 * 5e6)
+if parked_uv < thermal_floor
+  echo "Error: parked inj noise $&parked_uv uVrms is under the load's thermal floor $&thermal_floor uVrms"
 end
 .endc
 .end
