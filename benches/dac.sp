@@ -1,0 +1,226 @@
+DAC operating points
+
+.include "cells/dac_array.spice"
+
+* Supply, bench reference current and gain select
+vdd vdd 0 {vdd}
+iref vdd iref dc 1u
+vhg hg 0 {vdd}
+
+* Reference with its pedestal into the code node
+xreference vdd 0 iref hg vbp vbc vbamp pedestal reference
+vpedestal pedestal code 0
+
+* Thermometer groups: cell 0, cells 1-15, 16-127, 128-253, 254
+von0 on0 0 0
+von1 on1 0 0
+von2 on2 0 0
+von3 on3 0 0
+von4 on4 0 0
+vonn0 on_n0 0 {vdd}
+vonn1 on_n1 0 {vdd}
+vonn2 on_n2 0 {vdd}
+vonn3 on_n3 0 {vdd}
+vonn4 on_n4 0 {vdd}
+
+* Array into the code resistor, sense tied to ground
+xarray vdd vbp vbc on0 on1 on1 on1 on1 on1 on1 on1 on1 on1 on1 on1 on1 on1 on1 on1 on2 on2 on2 on2
++ on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2
++ on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2
++ on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2
++ on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2
++ on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on2 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3
++ on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3
++ on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3
++ on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3
++ on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3
++ on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on3 on4 on_n0 on_n1 on_n1
++ on_n1 on_n1 on_n1 on_n1 on_n1 on_n1 on_n1 on_n1 on_n1 on_n1 on_n1 on_n1 on_n1 on_n2 on_n2 on_n2
++ on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2
++ on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2
++ on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2
++ on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2
++ on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2
++ on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2
++ on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n2 on_n3 on_n3 on_n3
++ on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3
++ on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3
++ on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3
++ on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3
++ on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3
++ on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3
++ on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3
++ on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n3 on_n4 array 0 dac_array
+varray array code 0
+xcode code sense code_resistor
+vsense sense 0 0
+
+.control
+set noaskquit
+
+* Read the supply at code 0
+op
+let supply_now = v(vdd)
+set supply = "$&supply_now"
+let result = 1e3 * (v(code) - v(sense))
+set voltage_0 = "$&result"
+let result = 1e6 * i(varray)
+set array_0 = "$&result"
+let result = 1e6 * i(vpedestal)
+set pedestal_hg = "$&result"
+let result = 1e6 * @m.xreference.xamp.msky130_fd_pr__pfet_01v8_lvt[id]
+set amp = "$&result"
+
+* Step the thermometer code
+alter von0 dc = $supply
+alter vonn0 dc = 0
+op
+let result = 1e3 * (v(code) - v(sense))
+set voltage_1 = "$&result"
+
+alter von1 dc = $supply
+alter vonn1 dc = 0
+op
+let result = 1e3 * (v(code) - v(sense))
+set voltage_16 = "$&result"
+
+alter von2 dc = $supply
+alter vonn2 dc = 0
+op
+let result = 1e3 * (v(code) - v(sense))
+set voltage_128 = "$&result"
+
+alter von3 dc = $supply
+alter vonn3 dc = 0
+op
+let result = 1e3 * (v(code) - v(sense))
+set voltage_254 = "$&result"
+
+alter von4 dc = $supply
+alter vonn4 dc = 0
+op
+let result = 1e3 * (v(code) - v(sense))
+set voltage_255 = "$&result"
+let result = 1e6 * i(varray)
+set array_255 = "$&result"
+
+* Read headroom at full scale
+let result = 1e3 * (abs(@m.xarray.xcell_15_14.xsource.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarray.xcell_15_14.xsource.msky130_fd_pr__pfet_01v8[vdsat]))
+set margin_cell_source = "$&result"
+let result = 1e3 * (abs(@m.xarray.xcell_15_14.xcascode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarray.xcell_15_14.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+set margin_cell_cascode = "$&result"
+let result = 1e3 * (abs(@m.xreference.xpedestal0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreference.xpedestal0.msky130_fd_pr__pfet_01v8[vdsat]))
+set margin_pedestal_source = "$&result"
+let result = 1e3 * (abs(@m.xreference.xpedestal_cascode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreference.xpedestal_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+set margin_pedestal_cascode = "$&result"
+let result = 1e3 * (@m.xreference.xsink_main.msky130_fd_pr__nfet_01v8[vds] - @m.xreference.xsink_main.msky130_fd_pr__nfet_01v8[vdsat])
+set margin_sink_main = "$&result"
+let result = 1e3 * (@m.xreference.xsink_cascode.msky130_fd_pr__nfet_01v8[vds] - @m.xreference.xsink_cascode.msky130_fd_pr__nfet_01v8[vdsat])
+set margin_sink_cascode = "$&result"
+let result = 1e3 * (@m.xreference.xsink_amp.msky130_fd_pr__nfet_01v8[vds] - @m.xreference.xsink_amp.msky130_fd_pr__nfet_01v8[vdsat])
+set margin_sink_amp = "$&result"
+
+* Pull the array output 50 mV up to read its output resistance
+alter varray dc = -0.05
+op
+let result = 1e6 * i(varray)
+set array_255_raised = "$&result"
+alter varray dc = 0
+
+* Switch to low gain at full scale and at zero
+alter vhg dc = 0
+op
+let result = 1e6 * i(varray)
+set array_255_lg = "$&result"
+let result = 1e6 * i(vpedestal)
+set pedestal_lg = "$&result"
+alter von0 dc = 0
+alter von1 dc = 0
+alter von2 dc = 0
+alter von3 dc = 0
+alter von4 dc = 0
+alter vonn0 dc = $supply
+alter vonn1 dc = $supply
+alter vonn2 dc = $supply
+alter vonn3 dc = $supply
+alter vonn4 dc = $supply
+op
+let result = 1e6 * i(varray)
+set array_0_lg = "$&result"
+
+* Work out the figures
+let code_voltage_0_mv = $voltage_0
+let code_voltage_255_mv = $voltage_255
+let lsb_mv = (code_voltage_255_mv - code_voltage_0_mv) / 255
+let codes = vector(6)
+let voltages = vector(6)
+let codes[0] = 0
+let codes[1] = 1
+let codes[2] = 16
+let codes[3] = 128
+let codes[4] = 254
+let codes[5] = 255
+let voltages[0] = $voltage_0
+let voltages[1] = $voltage_1
+let voltages[2] = $voltage_16
+let voltages[3] = $voltage_128
+let voltages[4] = $voltage_254
+let voltages[5] = $voltage_255
+let code_error_lsb = vecmax(abs(voltages / lsb_mv - codes - 10))
+let unit_current_hg_ua = ($array_255 - $array_0) / 255
+let unit_current_lg_ua = ($array_255_lg - $array_0_lg) / 255
+let pedestal_current_ua = $pedestal_hg
+let pedestal_current_lg_ua = $pedestal_lg
+let pedestal_units = pedestal_current_ua / unit_current_hg_ua
+let vbamp_current_ua = $amp
+let cell_output_resistance_gohm = 255 * 0.05 / ($array_255_raised - $array_255) / 1e3
+let headroom_cell_source_mv = $margin_cell_source
+let headroom_cell_cascode_mv = $margin_cell_cascode
+let headroom_pedestal_source_mv = $margin_pedestal_source
+let headroom_pedestal_cascode_mv = $margin_pedestal_cascode
+let headroom_sink_main_mv = $margin_sink_main
+let headroom_sink_cascode_mv = $margin_sink_cascode
+let headroom_sink_amp_mv = $margin_sink_amp
+
+echo "code_voltage_0_mv = $&code_voltage_0_mv"
+echo "code_voltage_1_mv = $voltage_1"
+echo "code_voltage_16_mv = $voltage_16"
+echo "code_voltage_128_mv = $voltage_128"
+echo "code_voltage_254_mv = $voltage_254"
+echo "code_voltage_255_mv = $&code_voltage_255_mv"
+echo "lsb_mv = $&lsb_mv"
+echo "code_error_lsb = $&code_error_lsb"
+echo "unit_current_hg_ua = $&unit_current_hg_ua"
+echo "unit_current_lg_ua = $&unit_current_lg_ua"
+echo "pedestal_current_ua = $&pedestal_current_ua"
+echo "pedestal_current_lg_ua = $&pedestal_current_lg_ua"
+echo "pedestal_units = $&pedestal_units"
+echo "vbamp_current_ua = $&vbamp_current_ua"
+echo "cell_output_resistance_gohm = $&cell_output_resistance_gohm"
+echo "headroom_cell_source_mv = $&headroom_cell_source_mv"
+echo "headroom_cell_cascode_mv = $&headroom_cell_cascode_mv"
+echo "headroom_pedestal_source_mv = $&headroom_pedestal_source_mv"
+echo "headroom_pedestal_cascode_mv = $&headroom_pedestal_cascode_mv"
+echo "headroom_sink_main_mv = $&headroom_sink_main_mv"
+echo "headroom_sink_cascode_mv = $&headroom_sink_cascode_mv"
+echo "headroom_sink_amp_mv = $&headroom_sink_amp_mv"
+
+* Stop on absurd figures
+if code_voltage_255_mv < 200 or code_voltage_255_mv > 420
+  echo "Error: code voltage at 255 is $&code_voltage_255_mv mV, outside 200 to 420 mV"
+end
+if code_voltage_0_mv < 5 or code_voltage_0_mv > 20
+  echo "Error: code voltage at 0 is $&code_voltage_0_mv mV, outside 5 to 20 mV"
+end
+if code_error_lsb > 1
+  echo "Error: code voltage is $&code_error_lsb LSB off (code + 10) LSB"
+end
+if unit_current_lg_ua < 0.4 * unit_current_hg_ua or unit_current_lg_ua > 0.6 * unit_current_hg_ua
+  echo "Error: low gain unit current $&unit_current_lg_ua uA is not half of $&unit_current_hg_ua uA"
+end
+if vbamp_current_ua < 0.8 or vbamp_current_ua > 1.2
+  echo "Error: vbamp diode carries $&vbamp_current_ua uA"
+end
+.endc
+
+.end
