@@ -57,6 +57,7 @@ vsense sense 0 0
 
 .control
 set noaskquit
+set numdgt = 12
 
 * Read the supply at code 0
 op
@@ -103,12 +104,18 @@ let result = 1e3 * (v(code) - v(sense))
 set voltage_255 = "$&result"
 let result = 1e6 * i(varray)
 set array_255 = "$&result"
+let result = floor(1e9 * i(varray))
+set array_255_coarse = "$&result"
+let result = 1e3 * (1e9 * i(varray) - floor(1e9 * i(varray)))
+set array_255_fine = "$&result"
 
 * Read headroom at full scale
 let result = 1e3 * (abs(@m.xarray.xcell_15_14.xsource.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarray.xcell_15_14.xsource.msky130_fd_pr__pfet_01v8[vdsat]))
 set margin_cell_source = "$&result"
 let result = 1e3 * (abs(@m.xarray.xcell_15_14.xcascode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarray.xcell_15_14.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 set margin_cell_cascode = "$&result"
+let result = 1e3 * (abs(@m.xarray.xcell_15_14.xout.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarray.xcell_15_14.xout.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+set margin_cell_switch = "$&result"
 let result = 1e3 * (abs(@m.xreference.xpedestal0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreference.xpedestal0.msky130_fd_pr__pfet_01v8[vdsat]))
 set margin_pedestal_source = "$&result"
 let result = 1e3 * (abs(@m.xreference.xpedestal_cascode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreference.xpedestal_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
@@ -120,11 +127,14 @@ set margin_sink_cascode = "$&result"
 let result = 1e3 * (@m.xreference.xsink_amp.msky130_fd_pr__nfet_01v8[vds] - @m.xreference.xsink_amp.msky130_fd_pr__nfet_01v8[vdsat])
 set margin_sink_amp = "$&result"
 
-* Pull the array output 50 mV up to read its output resistance
+* Pull the array output 50 mV down to read its output resistance
+* Keep nA steps in two parts, since an echoed value holds only six digits.
 alter varray dc = -0.05
 op
-let result = 1e6 * i(varray)
-set array_255_raised = "$&result"
+let result = floor(1e9 * i(varray))
+set array_raised_coarse = "$&result"
+let result = 1e3 * (1e9 * i(varray) - floor(1e9 * i(varray)))
+set array_raised_fine = "$&result"
 alter varray dc = 0
 
 * Switch to low gain at full scale and at zero
@@ -173,9 +183,11 @@ let pedestal_current_ua = $pedestal_hg
 let pedestal_current_lg_ua = $pedestal_lg
 let pedestal_units = pedestal_current_ua / unit_current_hg_ua
 let vbamp_current_ua = $amp
-let cell_output_resistance_gohm = 255 * 0.05 / ($array_255_raised - $array_255) / 1e3
+let output_step_na = ($array_raised_coarse - $array_255_coarse) + ($array_raised_fine - $array_255_fine) / 1e3
+let cell_output_resistance_gohm = 255 * 0.05 / output_step_na
 let headroom_cell_source_mv = $margin_cell_source
 let headroom_cell_cascode_mv = $margin_cell_cascode
+let headroom_cell_switch_mv = $margin_cell_switch
 let headroom_pedestal_source_mv = $margin_pedestal_source
 let headroom_pedestal_cascode_mv = $margin_pedestal_cascode
 let headroom_sink_main_mv = $margin_sink_main
@@ -199,6 +211,7 @@ echo "vbamp_current_ua = $&vbamp_current_ua"
 echo "cell_output_resistance_gohm = $&cell_output_resistance_gohm"
 echo "headroom_cell_source_mv = $&headroom_cell_source_mv"
 echo "headroom_cell_cascode_mv = $&headroom_cell_cascode_mv"
+echo "headroom_cell_switch_mv = $&headroom_cell_switch_mv"
 echo "headroom_pedestal_source_mv = $&headroom_pedestal_source_mv"
 echo "headroom_pedestal_cascode_mv = $&headroom_pedestal_cascode_mv"
 echo "headroom_sink_main_mv = $&headroom_sink_main_mv"
@@ -217,6 +230,9 @@ if code_error_lsb > 1
 end
 if unit_current_lg_ua < 0.4 * unit_current_hg_ua or unit_current_lg_ua > 0.6 * unit_current_hg_ua
   echo "Error: low gain unit current $&unit_current_lg_ua uA is not half of $&unit_current_hg_ua uA"
+end
+if output_step_na <= 0
+  echo "Error: array current did not rise when its output fell"
 end
 if vbamp_current_ua < 0.8 or vbamp_current_ua > 1.2
   echo "Error: vbamp diode carries $&vbamp_current_ua uA"

@@ -20,7 +20,7 @@ xgain_switch vbp hg gain gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xamp vbamp vbamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ size shared with the pixel mirrors
 
 * Cascode bias diode
-xcascode_bias vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode, about 0.45 V above a unit cascode's source-gate drop
+xcascode_bias vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode, about 0.45 V above a unit cascode's source-gate drop
 
 * Unit master, four unit cells at 0.5 or 0.25 uA each
 xmain0 main vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source
