@@ -27,7 +27,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def pass_device():
     """Return the model and sizes of the pass device in cells/pass_stage.spice."""
     text = (ROOT / "cells" / "pass_stage.spice").read_text()
-    match = re.search(r"^x\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__nfet\S*)\s+([^*\n]*)",
+    match = re.search(r"^x\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__nfet\S*)\s+([^$*\n]*)",
                       text, re.MULTILINE | re.IGNORECASE)
     if not match:
         raise SystemExit("gen_row: no NMOS pass device found in cells/pass_stage.spice")
