@@ -39,9 +39,15 @@ if (abs(code_mv - 300) > 60)
   echo "Error: code voltage $&code_mv mV far from 300 mV"
 end
 
-* Integrate both charges up to the falling edge
-meas tran enabled_charge integ i(venabled) from=0.95u to=2.95u
-meas tran masked_charge integ i(vmasked) from=0.95u to=2.95u
+* Integrate both charges up to the falling edge, as running sums, since meas integ misreads steps of a few ns
+let running_enabled = integ(i(venabled))
+let running_masked = integ(i(vmasked))
+meas tran enabled_start find running_enabled at=0.95u
+meas tran enabled_end find running_enabled at=2.95u
+meas tran masked_start find running_masked at=0.95u
+meas tran masked_end find running_masked at=2.95u
+let enabled_charge = enabled_end - enabled_start
+let masked_charge = masked_end - masked_start
 let enabled_fc = abs(enabled_charge)*1e15
 let masked_ac = masked_charge*1e18
 echo "enabled_charge_fc = $&enabled_fc"

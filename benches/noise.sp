@@ -7,7 +7,7 @@
 
 * edge supply, reference current and gain select
 vsupply vdd 0 dc {vdd} ac 1
-iref iref 0 1u
+iref vdd iref 1u
 vhigh_gain hg_drive 0 {vdd}
 rhigh_gain hg_drive hg 1k
 xedge vdd 0 iref hg code0 code1 code2 code3 code4 code5 code6 code7 code sense vbamp edge

@@ -41,8 +41,13 @@ if (abs(code_mv - expected) > 0.2*expected)
 end
 
 * Integrate the charge leaving q
-meas tran q_early integ i(vammeter) from=0.95u to=2.0u
-meas tran q_late integ i(vammeter) from=0.95u to=2.95u
+* Integrate as a running sum, since meas integ misreads steps of a few ns
+let running = integ(i(vammeter))
+meas tran q_start find running at=0.95u
+meas tran q_mid find running at=2.0u
+meas tran q_end find running at=2.95u
+let q_early = q_mid - q_start
+let q_late = q_end - q_start
 let fs_charge = abs(q_late)*1e15
 echo "fs_charge_fc = $&fs_charge"
 let settle_ppm = abs(q_late - q_early)/abs(q_late)*1e6

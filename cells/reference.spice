@@ -1,20 +1,20 @@
 * DAC bias reference
 
-.subckt reference vdd gnd iref hg vbp vbc vbamp ped
+.subckt reference vdd ground iref hg vbp vbc vbamp ped
 * Take the bench current into an NMOS diode
-xinput iref iref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, so the sinks keep ratio with 0.3 V on their drains
+xinput iref iref ground ground sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, so the sinks keep ratio with 0.3 V on their drains
 
 * Sinks of 1 uA each
-xsink_amp vbamp iref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xinput
-xsink_cascode vbc iref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xinput
-xsink_main vbp iref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xinput
-xsink_gain gain iref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xinput
-xsink_pedestal_a vbped iref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xinput
-xsink_pedestal_b vbped iref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xinput
+xsink_amp vbamp iref ground ground sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xinput
+xsink_cascode vbc iref ground ground sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xinput
+xsink_main vbp iref ground ground sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xinput
+xsink_gain gain iref ground ground sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xinput
+xsink_pedestal_a vbped iref ground ground sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xinput
+xsink_pedestal_b vbped iref ground ground sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xinput
 
 * Gain select
 * hg adds the second microampere to the unit master, so the unit current doubles.
-xgain_switch vbp hg gain gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA through it drops about 1 mV
+xgain_switch vbp hg gain ground sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA through it drops about 1 mV
 
 * Amplifier bias diode
 xamp vbamp vbamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ size shared with the pixel mirrors

@@ -21,7 +21,7 @@ def read_lines(path, root, seen=None):
 
     lines = []
     for raw in path.read_text().splitlines():
-        text = raw.strip()
+        text = re.split(r"\s[$;]", raw)[0].strip()
         if text.startswith("+") and lines:
             lines[-1] += " " + text[1:]
         elif text and not text.startswith("*"):

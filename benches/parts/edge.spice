@@ -2,10 +2,10 @@
 
 * The deck brings dac_array and code_decoder, since an include here would define them twice.
 
-.subckt edge vdd gnd iref hg code0 code1 code2 code3 code4 code5 code6 code7 code sense vbamp
+.subckt edge vdd ground iref hg code0 code1 code2 code3 code4 code5 code6 code7 code sense vbamp
 
 * Bias and pedestal
-xreference vdd gnd iref hg vbp vbc vbamp code reference
+xreference vdd ground iref hg vbp vbc vbamp code reference
 
 * Thermometer decoder
 xdecoder code0 code1 code2 code3 code4 code5 code6 code7 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9
@@ -81,8 +81,12 @@ xarray vdd vbp vbc on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 o
 + on_n219 on_n220 on_n221 on_n222 on_n223 on_n224 on_n225 on_n226 on_n227 on_n228 on_n229 on_n230
 + on_n231 on_n232 on_n233 on_n234 on_n235 on_n236 on_n237 on_n238 on_n239 on_n240 on_n241 on_n242
 + on_n243 on_n244 on_n245 on_n246 on_n247 on_n248 on_n249 on_n250 on_n251 on_n252 on_n253 on_n254
-+ code gnd dac_array
++ code ground dac_array
 
 * Code resistor, sense from its ground end
 xresistor code sense code_resistor
+
+* Return the resistor's ground end to the edge ground
+* The strap carries the whole code current, so the sense line leaves from the resistor side of it.
+rreturn sense ground 0.1
 .ends edge

@@ -9,17 +9,25 @@ echo "far_supply_drop_mv = $&far_supply_drop_mv"
 echo "kit_devices = $&kit_devices"
 
 * inject once and integrate the charge leaving each q
-tran 0.2n 1.3u
-let charge_near = 0
-let charge_far = 0
-meas tran charge_near integ i(vq_near) from=190n to=1.19u
-meas tran charge_far integ i(vq_far) from=190n to=1.19u
-if (charge_near = 0) | (charge_far = 0)
+option noinit
+tran 0.5n 1.3u 0 2n
+* Integrate as a running sum, since meas integ misreads steps of a few ns
+let running_near = integ(i(vq_near))
+let running_far = integ(i(vq_far))
+let near_start = 0
+let near_end = 0
+let far_start = 0
+let far_end = 0
+meas tran near_start find running_near at=190n
+meas tran near_end find running_near at=1.19u
+meas tran far_start find running_far at=190n
+meas tran far_end find running_far at=1.19u
+if (near_end = 0) | (far_end = 0)
   echo "Error: a charge measure did not run"
 end
 
-let near_fc = abs(charge_near) * 1e15
-let far_fc = abs(charge_far) * 1e15
+let near_fc = abs(near_end - near_start) * 1e15
+let far_fc = abs(far_end - far_start) * 1e15
 let error_pct = 100 * abs(far_fc - near_fc) / near_fc
 let signed_pct = 100 * (far_fc - near_fc) / near_fc
 echo "near_fs_charge_fc = $&near_fc"

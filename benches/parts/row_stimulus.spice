@@ -8,7 +8,7 @@
 
 * edge supply, reference current and gain select
 vsupply vdd 0 {vdd}
-iref iref 0 1u
+iref vdd iref 1u
 vhigh_gain hg_drive 0 {vdd}
 rhigh_gain hg_drive hg 1k
 
