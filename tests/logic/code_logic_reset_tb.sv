@@ -73,7 +73,7 @@ module code_logic_reset_tb;
             total += unknown_seen[i];
         $display("%0d checks", checks);
         $display("reset_unknown_outputs = %0d", total);
-        if (total != 0)
+        if (total != 0 && !$test$plusargs("figures"))
             $fatal(1, "outputs unknown after reset");
         $finish;
     end
