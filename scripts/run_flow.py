@@ -16,9 +16,11 @@ DESIGN = "code_logic"
 PLATFORM = "sky130hd"
 SOURCES = ["rtl/code_register.sv", "rtl/code_decoder.sv", "rtl/code_logic.sv"]
 LIBERTY = "$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib"
+# Corners: the kit's nearest Liberty outside 1.62 to 1.98 V and 0 to 70 C
+# The fastest supply with fast Liberty is 1.95 V, so the fast corner sits 30 mV below the top.
 CORNERS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 
-# Code loads come from a slow test controller, so 20 MHz is the top of what is needed.
+# 20 MHz clock: code loads come from a slow test controller
 PERIOD_NS = 50.0
 
 # Output load: one unary cell's steering gates and its line at the array edge
@@ -99,6 +101,8 @@ def write_inputs():
 
 
 def run_flow(cores):
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowError("FLOW_HOME is not set")
     command = ["make", "-f", os.path.join(os.environ["FLOW_HOME"], "Makefile"),
                f"DESIGN_CONFIG={WORK}/config.mk", f"WORK_HOME={WORK}", f"NUM_CORES={cores}"]
     environment = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
