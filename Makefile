@@ -9,7 +9,7 @@ CORNER ?= tt
 GENERATED := cells/code_decoder.spice cells/dac_array.spice \
 	benches/parts/row_netlist.spice benches/parts/row_uncompensated_netlist.spice
 
-.PHONY: setup netlists decoder dac-array row-netlists check-generated test row signoff clean
+.PHONY: setup netlists decoder dac-array row-netlists check-generated test row logic-test flow signoff clean
 
 # Python tools for scripts and tests
 $(VENV)/.done: requirements.txt
@@ -41,6 +41,13 @@ test: setup
 row: netlists
 	signoff sim $(CONFIG) row --corner $(CORNER)
 	signoff sim $(CONFIG) row_uncompensated --corner $(CORNER)
+
+# Code logic
+logic-test:
+	bash tests/logic/run.sh
+
+flow:
+	$(PYTHON_BASE) scripts/run_flow.py
 
 signoff: netlists
 	signoff run $(CONFIG)
