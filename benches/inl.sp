@@ -2,33 +2,51 @@
 .include benches/parts/row_netlist.spice
 .include benches/parts/row_stimulus.spice
 
-* code bits derived from one swept index, 1 kOhm each
-vindex index 0 0
-bbit0 bit0 0 v = {vdd} * (floor((v(index) + 0.25) / 1) - 2 * floor((v(index) + 0.25) / 2))
+* code staircase, one code every 5 us, 1 kOhm and 1 ns edges
+* Each bit is a pulse train, so code k holds from (k - 0.5) to (k + 0.5) times 5 us.
+vbit0 bit0 0 pulse(0 {vdd} 2.5e-06 1n 1n 4.999e-06 1e-05)
 rbit0 bit0 code0 1k
-bbit1 bit1 0 v = {vdd} * (floor((v(index) + 0.25) / 2) - 2 * floor((v(index) + 0.25) / 4))
+vbit1 bit1 0 pulse(0 {vdd} 7.5e-06 1n 1n 9.999e-06 2e-05)
 rbit1 bit1 code1 1k
-bbit2 bit2 0 v = {vdd} * (floor((v(index) + 0.25) / 4) - 2 * floor((v(index) + 0.25) / 8))
+vbit2 bit2 0 pulse(0 {vdd} 1.75e-05 1n 1n 1.9999e-05 4e-05)
 rbit2 bit2 code2 1k
-bbit3 bit3 0 v = {vdd} * (floor((v(index) + 0.25) / 8) - 2 * floor((v(index) + 0.25) / 16))
+vbit3 bit3 0 pulse(0 {vdd} 3.75e-05 1n 1n 3.9999e-05 8e-05)
 rbit3 bit3 code3 1k
-bbit4 bit4 0 v = {vdd} * (floor((v(index) + 0.25) / 16) - 2 * floor((v(index) + 0.25) / 32))
+vbit4 bit4 0 pulse(0 {vdd} 7.75e-05 1n 1n 7.9999e-05 0.00016)
 rbit4 bit4 code4 1k
-bbit5 bit5 0 v = {vdd} * (floor((v(index) + 0.25) / 32) - 2 * floor((v(index) + 0.25) / 64))
+vbit5 bit5 0 pulse(0 {vdd} 0.0001575 1n 1n 0.000159999 0.00032)
 rbit5 bit5 code5 1k
-bbit6 bit6 0 v = {vdd} * (floor((v(index) + 0.25) / 64) - 2 * floor((v(index) + 0.25) / 128))
+vbit6 bit6 0 pulse(0 {vdd} 0.0003175 1n 1n 0.000319999 0.00064)
 rbit6 bit6 code6 1k
-bbit7 bit7 0 v = {vdd} * (floor((v(index) + 0.25) / 128) - 2 * floor((v(index) + 0.25) / 256))
+vbit7 bit7 0 pulse(0 {vdd} 0.0006375 1n 1n 0.000639999 0.00128)
 rbit7 bit7 code7 1k
 
 .control
-save v(index) v(code) v(sense) v(xfar.src) v(grow_64)
+option noinit
+save v(code) v(sense) v(xfar.src) v(grow_64)
 
-* sweep every code in one DC run
-dc vindex 0 255 1
-let codes = v(index)
-let code_volts = v(code) - v(sense)
-let far_volts = v(xfar.src) - v(grow_64)
+* hold inject low and step through every code in one transient
+* Under the sign-off's HSPICE mode a .dc sweep restarts the operating-point search at every point,
+* about 6 s a point on this row, so the codes are stepped in time instead.
+alter @vinject[pulse] = [ 0 0 1 1n 1n 1 2 ]
+option trtol=7
+tran 10n 1.2775m 0 1u
+
+* sample each code at the middle of its step
+let far_volts = vector(256)
+let code_volts = vector(256)
+let index = 0
+while index < 256
+  let sample_time = index * 5u
+  meas tran far_now find v(xfar.src) at=$&sample_time
+  meas tran ground_now find v(grow_64) at=$&sample_time
+  meas tran code_now find v(code) at=$&sample_time
+  meas tran sense_now find v(sense) at=$&sample_time
+  let far_volts[index] = far_now - ground_now
+  let code_volts[index] = code_now - sense_now
+  let index = index + 1
+end
+let codes = vector(256)
 
 * check the code voltage at code 0 against code 255
 let lsb = code_volts[255] / 265
