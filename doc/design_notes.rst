@@ -1,0 +1,123 @@
+Design notes
+============
+
+Each entry records a failure met while designing, its cause and the fix. Figures are from schematic runs at
+the typical corner unless a corner is named.
+
+Ground port named ``gnd``
+-------------------------
+
+The first far-pixel figures were wrong: the far pixel's degeneration and amplifier returned to the edge ground
+instead of the row's 64th ground node. ngspice treats a node called ``gnd`` as the global node 0, even as a
+subcircuit port. Every cell now names its ground port ``ground``.
+
+Decoder in a DC sweep
+---------------------
+
+With one input bridge per code bit, a ``.dc`` sweep through the XSPICE decoder applied only one bridge's change
+at each sweep point, so the outputs followed bit 0 alone and 254 of 256 codes failed. ``.op`` was correct.
+A single bridge instance now carries all eight bits. The ``decoder`` bench checks the decoder in ``.op`` at
+seven codes, in a ``.dc`` sweep over all 256 codes and in ``.tran``, and finds no error at any of the three
+corners. The decoder also acts in ``.ac`` and ``.noise`` (checked once at slow_cold outside the benches).
+Every bench that sets a code checks its code voltage against code 0 and code 255 and stops with ``Error:``
+when the code has not acted.
+
+Charge measured by ``meas integ``
+---------------------------------
+
+At a 2 ns step limit, ngspice's ``meas tran ... integ`` gave 5.58 fC and 5.28 fC for the near and far pixels
+of the row, where an independent trapezoidal sum of the same ammeter current gave 5.040 fC and 5.036 fC. The
+benches now integrate with the ``integ()`` vector function and read the running sum at both ends of the window
+with ``find``. This agrees with the independent sum at 0.5 ns and at 2 ns steps. The apparent 1,700 ppm creep
+of the pixel charge after 1 us was the same fault, and is 58 ppm with the running sum.
+
+INL sweep under the sign-off's simulator settings
+-------------------------------------------------
+
+The sign-off runs ngspice in HSPICE compatibility mode, in which every point of a ``.dc`` sweep restarts the
+operating-point search and falls back to gmin stepping. The whole row took about 6 s a point, 25 minutes a
+sample. The ``inl`` bench now steps the code through all 256 values in one transient, 5 us a code, and reads
+each code at the middle of its step. One sample takes about 6.5 CPU minutes, over the 2-minute budget.
+
+Unit-cell spread
+----------------
+
+A unit current source of W = 1.5 um, L = 8 um gave a spread of 1.15 to 1.23% at high gain and up to 1.48% at
+low gain, against 1.5%. At 0.5 uA the device sits in moderate inversion, where threshold mismatch times a high
+gm/Id dominates, and a wider device barely helped. L = 12 um gives 0.72 to 0.83% at high gain.
+
+DAC headroom
+------------
+
+With the cascode-bias diode at L = 3 um, the unit sources kept only 122 mV beyond saturation at slow_cold
+while the cascodes kept 440 mV. A diode of L = 5 um balances them.
+
+First amplifier cut
+-------------------
+
+Input devices of L = 5 um with a W = 20 um, L = 4 um load mirror left pair B in triode at fast_hot (0.06 V
+across it), which gave a 14 mV offset. Long inputs raise the low-threshold device's Vt, and a wide, short load
+mirror lowers its gate voltage, so pair B now keeps its drain clear. A 0.42 um wide cascode had 1.25 V of
+Vsg and 0.32 V of Vdsat, too much for the tail, and was widened to 4 um.
+
+Charge amplifier at slow_cold
+-----------------------------
+
+A reset device biased to a few pA fell under gmin, and the bench amplifier latched with its output at 0 V,
+losing 5% of the charge. The reset gate now sits a fixed offset under the input's rest level, so the reset
+follows the corner.
+
+Control-language traps
+----------------------
+
+Vectors made with ``let`` belong to the plot of the analysis that was current, so a value kept across
+analyses is carried in a ``set`` variable. An ``if`` whose condition joins two tests with ``or`` is silently
+false; the benches use ``|``. ``$&`` prints six digits, which hid a 50 mV step in the output-resistance
+measure until the step was carried in two parts.
+
+Lumped stand-in resistors
+-------------------------
+
+A stand-in resistor drawn to the same total length as a 13-segment string has one contact head instead of 13,
+and reads 9% low. The stand-ins are drawn to the same resistance instead (l = 126.0 um for 13 units and
+l = 214.1 um for 22 units at the unit's 2,258 ohm and 230.7 ohm per um), so each draws the near pixel's
+current and the row drop is the true one.
+
+Logic flow
+----------
+
+The first flow run stopped at pin placement (PPL-0024): 521 pins need about 709 um of die edge, so the die is
+fixed at 200 um square. The flow's port buffering placed delay cells on every port and now uses ``buf_2``. The
+per-corner slack hook returns seconds, and the first reader printed 0.000 ns. It now converts the unit and
+checks the result against the flow's own worst slack. A reset set by a variable initialiser produced no edge
+at time 0, so the reset test found every output unknown until reset was driven at 1 ns.
+
+Run times
+---------
+
+Measured on this machine, one ngspice thread a run, schematic netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Kit devices
+     - CPU time
+   * - ``row``, one corner
+     - 1,484
+     - 75 s (20 s of it expanding the kit devices)
+   * - ``inl``, one sample
+     - 1,484
+     - 6.5 min
+   * - ``dac``, one corner
+     - 1,052
+     - 10 s
+   * - ``pixel``, ``loop``, ``mask``, ``power``, ``noise``
+     - 94 to 1,150
+     - 2 to 12 s
+   * - ``decoder``
+     - 0
+     - 6 s
+   * - ``flow`` (4 cores)
+     - 1,225 cells
+     - 195 s wall

@@ -1,0 +1,86 @@
+"""Row generator and kit-device count"""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import gen_row  # noqa: E402
+import kit_devices  # noqa: E402
+
+
+def test_count_known_deck():
+    print("counting the two-pair case deck")
+    assert kit_devices.count("tests/cases/kit_count/deck.sp", ROOT) == 5
+
+
+def test_count_undefined_cell_fails():
+    print("counting a deck with an undefined cell")
+    with pytest.raises(KeyError):
+        kit_devices.count("tests/cases/kit_count/broken.sp", ROOT)
+
+
+def test_count_missing_include_fails(tmp_path):
+    print("counting a deck whose include is missing")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* missing include\n.include no/such/file.spice\n.end\n")
+    with pytest.raises(FileNotFoundError):
+        kit_devices.count(deck, tmp_path)
+
+
+def test_row_segments_and_stand_ins():
+    print("writing the compensated row")
+    lines = gen_row.write_row(True, 3.0, "gate")
+    supply = [line for line in lines if line.startswith("rvdd_")]
+    ground = [line for line in lines if line.startswith("rgnd_")]
+    assert len(supply) == 64 and len(ground) == 64
+    assert all(line.endswith(" 1.5") for line in supply + ground)
+    assert supply[0].split()[1] == "vdd" and ground[0].split()[1] == "0"
+    assert len([line for line in lines if line.startswith("xpass_")]) == 62
+    assert len([line for line in lines if line.startswith("egate_")]) == 62
+
+
+def test_gsense_tie_differs_between_rows():
+    print("comparing the ground sense tie of both rows")
+    compensated = gen_row.write_row(True, 3.0, "gate")
+    uncompensated = gen_row.write_row(False, 3.0, "gate")
+    far = lambda lines: next(line for line in lines if line.startswith("xfar ")).split()
+    assert far(compensated)[3] == "grow_64"
+    assert far(uncompensated)[3] == "sense_64"
+    near = lambda lines: next(line for line in lines if line.startswith("xnear ")).split()
+    assert near(compensated)[3] == "grow_1"
+    assert near(uncompensated)[3] == "sense_1"
+
+
+def test_stand_in_gate_copies_near_pixel():
+    print("checking the stand-in gate sources")
+    lines = gen_row.write_row(True, 3.0, "gate")
+    source = next(line for line in lines if line.startswith("egate_63 "))
+    assert source.split()[1:] == ["gate_63", "grow_63", "xnear.gate", "grow_1", "1"]
+
+
+def test_generator_matches_committed_netlists(tmp_path):
+    print("regenerating the row netlists in a copy")
+    for folder in ("cells", "benches", "scripts"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    subprocess.run([sys.executable, "scripts/gen_row.py", "--root", str(tmp_path)],
+                   cwd=ROOT, check=True)
+    for name in ("row_netlist.spice", "row_uncompensated_netlist.spice"):
+        fresh = (tmp_path / "benches" / "parts" / name).read_text()
+        assert fresh == (ROOT / "benches" / "parts" / name).read_text()
+
+
+def test_generator_without_pass_device_fails(tmp_path):
+    print("running the generator on a tree without a pass device")
+    for folder in ("cells", "benches", "scripts"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    (tmp_path / "cells" / "pass_stage.spice").write_text("* Pass stage\n.subckt pass_stage d g s ground\n.ends\n")
+    result = subprocess.run([sys.executable, "scripts/gen_row.py", "--root", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no NMOS pass device" in result.stderr
