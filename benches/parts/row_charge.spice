@@ -10,24 +10,22 @@ echo "kit_devices = $&kit_devices"
 
 * inject once and integrate the charge leaving each q
 option noinit
+save v(charge_near) v(charge_far)
 tran 0.5n 1.3u 0 2n
-* Integrate as a running sum, since meas integ misreads steps of a few ns
-let running_near = integ(i(vq_near))
-let running_far = integ(i(vq_far))
 let near_start = 0
 let near_end = 0
 let far_start = 0
 let far_end = 0
-meas tran near_start find running_near at=190n
-meas tran near_end find running_near at=1.19u
-meas tran far_start find running_far at=190n
-meas tran far_end find running_far at=1.19u
+meas tran near_start find v(charge_near) at=190n
+meas tran near_end find v(charge_near) at=1.19u
+meas tran far_start find v(charge_far) at=190n
+meas tran far_end find v(charge_far) at=1.19u
 if (near_end = 0) | (far_end = 0)
   echo "Error: a charge measure did not run"
 end
 
-let near_fc = abs(near_end - near_start) * 1e15
-let far_fc = abs(far_end - far_start) * 1e15
+let near_fc = abs(near_end - near_start)
+let far_fc = abs(far_end - far_start)
 let error_pct = 100 * abs(far_fc - near_fc) / near_fc
 let signed_pct = 100 * (far_fc - near_fc) / near_fc
 echo "near_fs_charge_fc = $&near_fc"

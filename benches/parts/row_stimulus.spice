@@ -26,4 +26,14 @@ xfront_near q_near_in out_near frontend 0 charge_amp
 vq_far q_far q_far_in 0
 xfront_far q_far_in out_far frontend 0 charge_amp
 
+* integrate each ammeter current on 1 fF, so 1 V is 1 fC
+* The integrating capacitor steps with the same method as the circuit's own, so the sum stays exact
+* across the sub-ns current pulse where a sum over the saved points does not.
+fcharge_near 0 charge_near vq_near 1
+ccharge_near charge_near 0 1f
+rcharge_near charge_near 0 1e15
+fcharge_far 0 charge_far vq_far 1
+ccharge_far charge_far 0 1f
+rcharge_far charge_far 0 1e15
+
 .csparam vdd_level = {vdd}
