@@ -12,9 +12,10 @@ xbias vbamp vbamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 ibias vbamp 0 1u
 
 * Drive the code line like the DAC
-* The unit current into one kit segment is the DAC's Thevenin source behind 2.26 kOhm.
-icode 0 code {(code+10)*0.5u}
-xcoderes code 0 0 sky130_fd_pr__res_high_po_1p41 l=8.6
+* A plain resistor stands for the DAC's source impedance: the code resistor is shared by the whole row, so its
+* mismatch must not enter the pixel-to-pixel spread.
+vcode code_source 0 {(code+10)*1.132m}
+rcode code_source code 2.26k
 
 * Hold gsense at ground, inject once
 vgsense gsense 0 0
@@ -36,7 +37,7 @@ meas tran code_v find v(code) at=0.9u
 let code_mv = code_v*1000
 echo "code_voltage_mv = $&code_mv"
 let expected = (255+10)*1.132
-if (abs(code_mv - expected) > 0.2*expected)
+if (abs(code_mv - expected) > 1.132)
   echo "Error: code voltage $&code_mv mV far from $&expected mV"
 end
 
