@@ -3,8 +3,8 @@
 .subckt dda vdd ground vbamp code src gsense sense out
 
 * Mirror tail currents from vbamp
-xtaila vdd vbamp taila vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA, 1 um per uA at L=4 as vbamp
-xtailb vdd vbamp tailb_cas vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA, 1 um per uA at L=4 as vbamp
+xtaila vdd vbamp taila vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA at the vbamp W/L; 100 um2, since the tail ratio sets the ground rejection
+xtailb vdd vbamp tailb_cas vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xtaila
 
 * Cascode tail B from the code line
 * Its source then sits where pair A's common source sits, so both tail mirrors see the same drain voltage at every code and corner.
