@@ -1,4 +1,4 @@
-Far pixel headroom
+Pixel headroom at the far and near ends of the row
 .include cells/pixel.spice
 .include benches/parts/charge_amp.spice
 
@@ -25,69 +25,70 @@ xamp amp_in amp_out vdd 0 charge_amp
 
 .control
 set num_threads=1
+
+* Measure the far pixel steering into the load
 op
-print v(code) v(pixel_vdd) v(xpixel.gate) v(xpixel.src) v(xpixel.d) v(xpixel.xdda.tailb) v(xpixel.xdda.taila) v(xpixel.xdda.fold1) v(xpixel.xdda.diode) v(xpixel.xdda.stage1)
-let tail_a_margin = (abs(@m.xpixel.xdda.xtaila.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xtaila.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
-echo "tail_a_margin_mv = $&tail_a_margin"
-let tail_a_id = abs(@m.xpixel.xdda.xtaila.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
-echo "tail_a_id_na = $&tail_a_id"
-let tail_b_margin = (abs(@m.xpixel.xdda.xtailb.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xtailb.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
-echo "tail_b_margin_mv = $&tail_b_margin"
-let tail_b_id = abs(@m.xpixel.xdda.xtailb.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
-echo "tail_b_id_na = $&tail_b_id"
-let cascode_b_margin = (abs(@m.xpixel.xdda.xcasb.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xcasb.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
-echo "cascode_b_margin_mv = $&cascode_b_margin"
-let cascode_b_id = abs(@m.xpixel.xdda.xcasb.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
-echo "cascode_b_id_na = $&cascode_b_id"
-let pair_a1_margin = (abs(@m.xpixel.xdda.xa1.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xa1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
-echo "pair_a1_margin_mv = $&pair_a1_margin"
-let pair_a1_id = abs(@m.xpixel.xdda.xa1.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
-echo "pair_a1_id_na = $&pair_a1_id"
-let pair_a2_margin = (abs(@m.xpixel.xdda.xa2.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xa2.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
-echo "pair_a2_margin_mv = $&pair_a2_margin"
-let pair_a2_id = abs(@m.xpixel.xdda.xa2.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
-echo "pair_a2_id_na = $&pair_a2_id"
-let pair_b1_margin = (abs(@m.xpixel.xdda.xb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
-echo "pair_b1_margin_mv = $&pair_b1_margin"
-let pair_b1_id = abs(@m.xpixel.xdda.xb1.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
-echo "pair_b1_id_na = $&pair_b1_id"
-let pair_b2_margin = (abs(@m.xpixel.xdda.xb2.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xb2.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
-echo "pair_b2_margin_mv = $&pair_b2_margin"
-let pair_b2_id = abs(@m.xpixel.xdda.xb2.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
-echo "pair_b2_id_na = $&pair_b2_id"
-let top1_margin = (abs(@m.xpixel.xdda.xtop1.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xtop1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
-echo "top1_margin_mv = $&top1_margin"
-let load1_margin = (abs(@m.xpixel.xdda.xload1.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xpixel.xdda.xload1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
-echo "load1_margin_mv = $&load1_margin"
-let load1_id = abs(@m.xpixel.xdda.xload1.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
-echo "load1_id_na = $&load1_id"
-let load2_margin = (abs(@m.xpixel.xdda.xload2.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xpixel.xdda.xload2.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
-echo "load2_margin_mv = $&load2_margin"
-let load2_id = abs(@m.xpixel.xdda.xload2.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
-echo "load2_id_na = $&load2_id"
-let fold1_margin = (abs(@m.xpixel.xdda.xfold1.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xpixel.xdda.xfold1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
-echo "fold1_margin_mv = $&fold1_margin"
-let fold1_id = abs(@m.xpixel.xdda.xfold1.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
-echo "fold1_id_na = $&fold1_id"
-let fold2_margin = (abs(@m.xpixel.xdda.xfold2.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xpixel.xdda.xfold2.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
-echo "fold2_margin_mv = $&fold2_margin"
-let fold2_id = abs(@m.xpixel.xdda.xfold2.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
-echo "fold2_id_na = $&fold2_id"
-let drive_margin = (abs(@m.xpixel.xdda.xdrive.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xpixel.xdda.xdrive.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
-echo "drive_margin_mv = $&drive_margin"
-let drive_id = abs(@m.xpixel.xdda.xdrive.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
-echo "drive_id_na = $&drive_id"
-let source_margin = (abs(@m.xpixel.xdda.xsource.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xsource.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
-echo "source_margin_mv = $&source_margin"
-let source_id = abs(@m.xpixel.xdda.xsource.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
-echo "source_id_na = $&source_id"
-let pass_margin = (abs(@m.xpixel.xpass.xpass.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xpixel.xpass.xpass.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
-echo "pass_margin_mv = $&pass_margin"
-let pass_id = abs(@m.xpixel.xpass.xpass.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
-echo "pass_id_na = $&pass_id"
-let steer_margin = (abs(@m.xpixel.xpulser.xtoload.msky130_fd_pr__nfet_01v8[vds]) - @m.xpixel.xpulser.xtoload.msky130_fd_pr__nfet_01v8[vdsat])*1000
-echo "steer_margin_mv = $&steer_margin"
-let steer_id = abs(@m.xpixel.xpulser.xtoload.msky130_fd_pr__nfet_01v8[id])*1e9
-echo "steer_id_na = $&steer_id"
+let code_mv = v(code)*1000
+echo "code_voltage_mv = $&code_mv"
+if (code_mv < 250)
+  echo "Error: code voltage $&code_mv mV far below 300 mV"
+end
+let tail_a = (abs(@m.xpixel.xdda.xtaila.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xtaila.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+echo "tail_a_margin_mv = $&tail_a"
+let tail_b = (abs(@m.xpixel.xdda.xtailb.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xtailb.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+echo "tail_b_margin_mv = $&tail_b"
+let cascode_b = (abs(@m.xpixel.xdda.xcasb.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xcasb.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+echo "cascode_b_margin_mv = $&cascode_b"
+let pair_a1 = (abs(@m.xpixel.xdda.xa1.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xa1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+echo "pair_a1_margin_mv = $&pair_a1"
+let pair_a2 = (abs(@m.xpixel.xdda.xa2.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xa2.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+echo "pair_a2_margin_mv = $&pair_a2"
+let pair_b1 = (abs(@m.xpixel.xdda.xb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+echo "pair_b1_margin_mv = $&pair_b1"
+let pair_b2 = (abs(@m.xpixel.xdda.xb2.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xb2.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+echo "pair_b2_margin_mv = $&pair_b2"
+let top1 = (abs(@m.xpixel.xdda.xtop1.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xtop1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+echo "top1_margin_mv = $&top1"
+let fold1 = (abs(@m.xpixel.xdda.xfold1.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xpixel.xdda.xfold1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
+echo "fold1_margin_mv = $&fold1"
+let fold2 = (abs(@m.xpixel.xdda.xfold2.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xpixel.xdda.xfold2.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
+echo "fold2_margin_mv = $&fold2"
+let load1 = (abs(@m.xpixel.xdda.xload1.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xpixel.xdda.xload1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
+echo "load1_margin_mv = $&load1"
+let load2 = (abs(@m.xpixel.xdda.xload2.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xpixel.xdda.xload2.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
+echo "load2_margin_mv = $&load2"
+let drive = (abs(@m.xpixel.xdda.xdrive.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xpixel.xdda.xdrive.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
+echo "drive_margin_mv = $&drive"
+let source = (abs(@m.xpixel.xdda.xsource.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xsource.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+echo "source_margin_mv = $&source"
+let pass = (abs(@m.xpixel.xpass.xpass.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xpixel.xpass.xpass.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
+echo "pass_margin_mv = $&pass"
+let steer_load = (abs(@m.xpixel.xpulser.xtoload.msky130_fd_pr__nfet_01v8[vds]) - @m.xpixel.xpulser.xtoload.msky130_fd_pr__nfet_01v8[vdsat])*1000
+echo "steer_load_margin_mv = $&steer_load"
+let gate_room = (v(pixel_vdd) - v(xpixel.gate))*1000
+echo "gate_below_supply_mv = $&gate_room"
+let far_tail = abs(@m.xpixel.xdda.xtaila.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
+set far_tail_value = "$&far_tail"
+echo "far_tail_na = $&far_tail"
+
+* Steer into the dummy
+alter vinject dc = 0
+op
+let steer_dummy = (abs(@m.xpixel.xpulser.xtodummy.msky130_fd_pr__nfet_01v8[vds]) - @m.xpixel.xpulser.xtodummy.msky130_fd_pr__nfet_01v8[vdsat])*1000
+echo "steer_dummy_margin_mv = $&steer_dummy"
+
+* Move the pixel to the near end
+alter vinject dc = {vdd}
+alter vlocal dc = 0
+alter vground dc = 0
+op
+let near_pair_b1 = (abs(@m.xpixel.xdda.xb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+echo "near_pair_b1_margin_mv = $&near_pair_b1"
+let near_pair_b2 = (abs(@m.xpixel.xdda.xb2.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xpixel.xdda.xb2.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+echo "near_pair_b2_margin_mv = $&near_pair_b2"
+let near_tail = abs(@m.xpixel.xdda.xtaila.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
+echo "near_tail_na = $&near_tail"
+let far_bias = $far_tail_value/near_tail*100
+echo "far_bias_pct = $&far_bias"
 .endc
 .end
