@@ -26,9 +26,17 @@ xmasked vdd 0 0 code 0 vbamp inject masked_mask masked_q pixel
 vmasked masked_q masked_in 0
 xmasked_amp masked_in masked_out vdd 0 charge_amp
 
+* Integrate each ammeter current on 1 fF, so 1 V is 1 fC
+fenabled 0 enabled_integral venabled 1
+cenabled enabled_integral 0 1f
+renabled enabled_integral 0 1e15
+fmasked 0 masked_integral vmasked 1
+cmasked masked_integral 0 1f
+rmasked masked_integral 0 1e15
+
 .control
 set num_threads=1
-save v(code) i(venabled) i(vmasked)
+save v(code) v(enabled_integral) v(masked_integral)
 tran 1n 3u 0 2n
 
 * Check the code voltage
@@ -39,17 +47,15 @@ if (abs(code_mv - 300) > 60)
   echo "Error: code voltage $&code_mv mV far from 300 mV"
 end
 
-* Integrate both charges up to the falling edge, as running sums, since meas integ misreads steps of a few ns
-let running_enabled = integ(i(venabled))
-let running_masked = integ(i(vmasked))
-meas tran enabled_start find running_enabled at=0.95u
-meas tran enabled_end find running_enabled at=2.95u
-meas tran masked_start find running_masked at=0.95u
-meas tran masked_end find running_masked at=2.95u
+* Read both charges up to the falling edge
+meas tran enabled_start find v(enabled_integral) at=0.95u
+meas tran enabled_end find v(enabled_integral) at=2.95u
+meas tran masked_start find v(masked_integral) at=0.95u
+meas tran masked_end find v(masked_integral) at=2.95u
 let enabled_charge = enabled_end - enabled_start
 let masked_charge = masked_end - masked_start
-let enabled_fc = abs(enabled_charge)*1e15
-let masked_ac = masked_charge*1e18
+let enabled_fc = abs(enabled_charge)
+let masked_ac = masked_charge*1e3
 echo "enabled_charge_fc = $&enabled_fc"
 echo "masked_charge_ac = $&masked_ac"
 if (enabled_fc < 1)

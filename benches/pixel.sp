@@ -27,9 +27,14 @@ xpixel pixel_vdd 0 gsense code 0 vbamp inject mask q pixel
 vammeter q amp_in 0
 xamp amp_in amp_out vdd 0 charge_amp
 
+* Integrate the ammeter current on 1 fF, so 1 V is 1 fC
+fcharge 0 charge vammeter 1
+ccharge charge 0 1f
+rcharge charge 0 1e15
+
 .control
 set num_threads=1
-save v(code) i(vammeter) v(xpixel.src) v(xpixel.inj) v(q) v(amp_out)
+save v(code) v(charge) v(xpixel.src) v(xpixel.inj) v(q) v(amp_out)
 tran 1n 3u 0 2n
 
 * Check the code voltage
@@ -42,14 +47,13 @@ if (abs(code_mv - expected) > 1.132)
 end
 
 * Integrate the charge leaving q
-* Integrate as a running sum, since meas integ misreads steps of a few ns
-let running = integ(i(vammeter))
-meas tran q_start find running at=0.95u
-meas tran q_mid find running at=2.0u
-meas tran q_end find running at=2.95u
+* Read the integrated charge
+meas tran q_start find v(charge) at=0.95u
+meas tran q_mid find v(charge) at=2.0u
+meas tran q_end find v(charge) at=2.95u
 let q_early = q_mid - q_start
 let q_late = q_end - q_start
-let fs_charge = abs(q_late)*1e15
+let fs_charge = abs(q_late)
 echo "fs_charge_fc = $&fs_charge"
 let settle_ppm = abs(q_late - q_early)/abs(q_late)*1e6
 echo "settle_error_ppm = $&settle_ppm"

@@ -26,10 +26,14 @@ Charge measured by ``meas integ``
 ---------------------------------
 
 At a 2 ns step limit, ngspice's ``meas tran ... integ`` gave 5.58 fC and 5.28 fC for the near and far pixels
-of the row, where an independent trapezoidal sum of the same ammeter current gave 5.040 fC and 5.036 fC. The
-benches now integrate with the ``integ()`` vector function and read the running sum at both ends of the window
-with ``find``. This agrees with the independent sum at 0.5 ns and at 2 ns steps. The apparent 1,700 ppm creep
-of the pixel charge after 1 us was the same fault, and is 58 ppm with the running sum.
+of the row, where an independent trapezoidal sum of the same ammeter current gave 5.040 fC and 5.036 fC. A
+running sum of the saved points (the ``integ()`` vector function) then still read the single-pixel charge 1%
+high: the current pulse through the injection capacitor lasts about 0.6 ns, a few time steps, and the
+simulator's first-order steps after each breakpoint do not match a trapezoidal sum of the saved points. Every
+bench now integrates its ammeter current on a 1 fF bench capacitor through a current-controlled source, which
+steps with the same method as the circuit. Its charge per volt of injection-node step is 10.035 fF, the kit's
+value for the 2.09 um square capacitor. The apparent 1,700 ppm creep of the pixel charge after 1 us was the
+same fault, and is 58 ppm now.
 
 INL sweep under the sign-off's simulator settings
 -------------------------------------------------

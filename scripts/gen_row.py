@@ -88,7 +88,7 @@ def write_row(compensated, amp_width, gate_node, root=ROOT):
 
 def main():
     parser = argparse.ArgumentParser(description="write the 64-pixel row netlists")
-    parser.add_argument("--amp-width", type=float, default=3.0,
+    parser.add_argument("--amp-width", type=float, default=3.4,
                         help="stand-in amplifier-current PMOS width, um (1 uA per um)")
     parser.add_argument("--gate-node", default="gate", help="pass gate net inside the pixel level")
     parser.add_argument("--root", default=str(ROOT), help="project tree to read and write")
