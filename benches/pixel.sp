@@ -81,8 +81,5 @@ alter vgsense dc = 0.01
 op
 let follow = (v(xpixel.src) - $src0_value)*1000
 echo "gsense_follow_mv = $&follow"
-if abs(follow - 10) > 0.2
-  echo "Error: pass source moved $&follow mV for 10 mV of gsense"
-end
 .endc
 .end

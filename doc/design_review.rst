@@ -23,8 +23,8 @@ names the bench, row or run that shows the case; where that part is not built ye
        and the far charge comes out 21% low, twice the error without compensation.
      - high
      - The amplifier output rises with (code - src) + (gsense - sense), so pair B takes gsense and sense.
-     - ``pixel`` bench sign test (raise gsense 10 mV, the pass source must follow within 0.2 mV, else
-       ``Error:``); ``row`` near_far_error
+     - ``pixel`` bench sign test, the project's row gsense_follow (raise gsense 10 mV, the pass source must
+       follow within 0.2 mV); planted fault ``pair_b_swapped``; ``row`` near_far_error
    * - 2
      - ngspice's d_cosim holds its outputs at zero while the time is zero. In .op, .dc, .ac and .noise every
        steering line is then 0 V, both devices of each cell conduct, and the code node sits near 155 mV at
@@ -47,8 +47,8 @@ names the bench, row or run that shows the case; where that part is not built ye
        about 1.5 pixels a row inject nothing at code 0, a 4 LSB INL error that no binding row sees.
      - medium
      - Ten high-gain units from a branch that the gain select does not switch, about 11.4 mV in both gains.
-     - ``dac`` bench prints the pedestal in both gains; the recorded 10-sample low-gain INL run at fast_hot
-       (pending)
+     - The project's row pedestal_units (``dac`` bench); the recorded 10-sample low-gain INL run at
+       fast_hot (pending)
    * - 5
      - The amplifiers' own 3 uA per pixel was missing from the row drop (41.6 mV at code 255, not 32 mV), and a
        weak-inversion bias from an edge-referenced ``vbamp`` falls to 26% at the far pixel.
