@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+# Model bench: block runs, the model, and its own row
+
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import aboline_model as model  # noqa: E402
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# Output reading
+def read_figures(text, names):
+    for line in text.splitlines():
+        if line.startswith("Error"):
+            raise BenchError(f"simulator reported {line.strip()!r}")
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    figures = {}
+    for name in names:
+        if name not in found:
+            raise BenchError(f"figure {name} is missing")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise BenchError(f"figure {name} is not a number: {found[name]!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} is not finite: {found[name]!r}")
+        figures[name] = value
+    return figures
+
+
+# Deck writing
+def absolute_includes(text):
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line.strip())
+        if match and not Path(match.group(1)).is_absolute():
+            line = f".include {ROOT / match.group(1)}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def bench_body(path):
+    lines = (ROOT / path).read_text().splitlines()[1:]
+    lines = [line for line in lines if line.strip().lower() != ".end"]
+    return absolute_includes("\n".join(lines))
+
+
+def write_deck(folder, name, title, body):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    return deck
+
+
+def write_spiceinit(folder):
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        "set ngbehavior=hsa\n"
+        "set ng_nomodcheck\n"
+        "set numdgt=10\n"
+        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(folder, deck, names):
+    print(f"model: running {deck.name}", flush=True)
+    log = deck.with_suffix(".log")
+    start = child_cpu_seconds()
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    print(f"model: {deck.name} took {child_cpu_seconds() - start:.0f} s of CPU", flush=True)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}")
+    try:
+        return read_figures(text, names)
+    except BenchError as error:
+        raise BenchError(f"{deck.name}: {error}") from None
+
+
+# Block runs
+DAC_NAMES = ["unit_current_hg_ua", "pedestal_current_ua", "code_voltage_0_mv", "code_voltage_255_mv"]
+PIXEL_NAMES = ["pixel_full_code_v", "pixel_full_deg_v", "pixel_full_supply_a", "pixel_zero_code_v",
+               "pixel_zero_deg_v", "pixel_zero_supply_a", "pixel_follow_deg_v", "pixel_raised_deg_v",
+               "pixel_lowered_deg_v", "pixel_ground_step_v", "pixel_charge_fc", "pixel_inj_step_v",
+               "pixel_q_step_v"]
+NOISE_NAMES = ["inj_noise_uvrms", "code_voltage_mv"]
+ROW_NAMES = ["code_voltage_mv", "near_fs_charge_fc", "far_fs_charge_fc", "far_ground_rise_mv",
+             "far_supply_drop_mv", "row_near_inj_step_v", "row_far_inj_step_v", "row_near_q_step_v",
+             "row_far_q_step_v"]
+
+ROW_STEPS = """
+.control
+* save the load and front-end steps beside the charge
+save v(xnear.inj) v(xfar.inj) v(q_near) v(q_far)
+.endc
+"""
+
+ROW_STEP_MEASURES = """
+.control
+* read the load and front-end steps of both complete pixels
+let near_inj_start = 0
+let near_inj_end = 0
+let far_inj_start = 0
+let far_inj_end = 0
+let near_q_start = 0
+let near_q_end = 0
+let far_q_start = 0
+let far_q_end = 0
+meas tran near_inj_start find v(xnear.inj) at=190n
+meas tran near_inj_end find v(xnear.inj) at=1.19u
+meas tran far_inj_start find v(xfar.inj) at=190n
+meas tran far_inj_end find v(xfar.inj) at=1.19u
+meas tran near_q_start find v(q_near) at=190n
+meas tran near_q_end find v(q_near) at=1.19u
+meas tran far_q_start find v(q_far) at=190n
+meas tran far_q_end find v(q_far) at=1.19u
+if (near_inj_end = 0) | (far_inj_end = 0) | (near_q_end = 0) | (far_q_end = 0)
+  echo "Error: a row step measure did not run"
+end
+let near_inj_step = near_inj_start - near_inj_end
+let far_inj_step = far_inj_start - far_inj_end
+let near_q_step = near_q_start - near_q_end
+let far_q_step = far_q_start - far_q_end
+echo "row_near_inj_step_v = $&near_inj_step"
+echo "row_far_inj_step_v = $&far_inj_step"
+echo "row_near_q_step_v = $&near_q_step"
+echo "row_far_q_step_v = $&far_q_step"
+.endc
+"""
+
+
+def run_dac(folder):
+    deck = write_deck(folder, "dac", "Model: edge DAC operating points", bench_body("benches/dac.sp"))
+    return simulate(folder, deck, DAC_NAMES)
+
+
+def run_pixel(folder, dac):
+    body = (f".param unit_current = {dac['unit_current_hg_ua'] * 1e-6:.6e}\n"
+            f".param pedestal_current = {dac['pedestal_current_ua'] * 1e-6:.6e}\n"
+            f".include {ROOT / 'benches/parts/model_pixel.spice'}")
+    deck = write_deck(folder, "pixel", "Model: pixel loop and transient", body)
+    return simulate(folder, deck, PIXEL_NAMES)
+
+
+def run_noise(folder):
+    deck = write_deck(folder, "noise", "Model: injection-node noise", bench_body("benches/noise.sp"))
+    return simulate(folder, deck, NOISE_NAMES)
+
+
+def run_row(folder):
+    parts = ROOT / "benches/parts"
+    body = "\n".join([
+        f".include {parts / 'row_netlist.spice'}",
+        f".include {parts / 'row_stimulus.spice'}",
+        ".csparam code_set = 255",
+        f".include {parts / 'code_bits.spice'}",
+        ROW_STEPS,
+        f".include {parts / 'row_charge.spice'}",
+        ROW_STEP_MEASURES])
+    deck = write_deck(folder, "row", "Model: whole row at code 255", body)
+    return simulate(folder, deck, ROW_NAMES)
+
+
+# Parameters from the runs
+def parameters_from(dac, pixel, noise, supply):
+    unit_current = dac["unit_current_hg_ua"] * 1e-6
+    pedestal_current = dac["pedestal_current_ua"] * 1e-6
+    code_span = (dac["code_voltage_255_mv"] - dac["code_voltage_0_mv"]) * 1e-3
+    code_resistance = code_span / (255 * unit_current)
+
+    full_deg = pixel["pixel_full_deg_v"]
+    zero_deg = pixel["pixel_zero_deg_v"]
+    follow_gain = (full_deg - zero_deg) / (pixel["pixel_full_code_v"] - pixel["pixel_zero_code_v"])
+    offset = full_deg - follow_gain * pixel["pixel_full_code_v"]
+    step = pixel["pixel_ground_step_v"]
+    ground_leak = (full_deg - pixel["pixel_raised_deg_v"]) / step
+    supply_gain = (full_deg - pixel["pixel_lowered_deg_v"]) / step
+    degeneration_resistance = (full_deg - zero_deg) / (pixel["pixel_full_supply_a"] - pixel["pixel_zero_supply_a"])
+    amplifier_current = pixel["pixel_full_supply_a"] - full_deg / degeneration_resistance
+
+    inj_step = pixel["pixel_inj_step_v"]
+    q_step = pixel["pixel_q_step_v"]
+    load_ratio = inj_step / full_deg
+    front_end_loss = q_step / inj_step
+    injection_capacitance = pixel["pixel_charge_fc"] * 1e-15 / (inj_step - q_step)
+
+    return model.Parameters(
+        unit_current=unit_current, pedestal_current=pedestal_current, code_resistance=code_resistance,
+        follow_gain=follow_gain, offset=offset, ground_leak=ground_leak, supply_gain=supply_gain,
+        degeneration_resistance=degeneration_resistance, amplifier_current=amplifier_current,
+        load_ratio=load_ratio, injection_capacitance=injection_capacitance, front_end_loss=front_end_loss,
+        supply_nominal=supply, injection_noise=noise["inj_noise_uvrms"] * 1e-6)
+
+
+def check_parameters(parameters):
+    limits = {
+        "unit_current": (0.2e-6, 1e-6), "pedestal_current": (2e-6, 10e-6), "code_resistance": (1e3, 5e3),
+        "follow_gain": (0.9, 1.1), "ground_leak": (-0.5, 1.5), "degeneration_resistance": (15e3, 50e3),
+        "amplifier_current": (0.0, 10e-6), "load_ratio": (1.2, 2.2), "injection_capacitance": (5e-15, 15e-15),
+        "front_end_loss": (0.0, 0.1)}
+    for name, (low, high) in limits.items():
+        value = getattr(parameters, name)
+        if not low <= value <= high:
+            raise BenchError(f"parameter {name} = {value:.4g} is outside {low:.3g} to {high:.3g}")
+
+
+def main():
+    for name in ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]:
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    write_spiceinit(folder)
+    print(f"model: corner {os.environ['SIGNOFF_CORNER']}, folder {folder}", flush=True)
+
+    # Run the blocks and the row
+    dac = run_dac(folder)
+    pixel = run_pixel(folder, dac)
+    noise = run_noise(folder)
+    row = run_row(folder)
+
+    # Predict the row
+    parameters = parameters_from(dac, pixel, noise, supply)
+    check_parameters(parameters)
+    charges, drop = model.row_charges(parameters, 255)
+    model_far = charges[-1] * 1e15
+    model_near = charges[0] * 1e15
+    row_far = row["far_fs_charge_fc"]
+    error_pct = 100 * abs(model_far - row_far) / row_far
+    (folder / "model_parameters.json").write_text(json.dumps(asdict(parameters), indent=1) + "\n")
+
+    # Charge per volt of load step, pixel run against the row's near pixel
+    pixel_per_step = pixel["pixel_charge_fc"] / pixel["pixel_inj_step_v"]
+    row_per_step = row["near_fs_charge_fc"] / row["row_near_inj_step_v"]
+
+    print(f"model: ngspice took {child_cpu_seconds():.0f} s of CPU in all", flush=True)
+
+    figures = {
+        "far_fs_error_pct": error_pct,
+        "model_far_fs_charge_fc": model_far,
+        "row_far_fs_charge_fc": row_far,
+        "model_near_fs_charge_fc": model_near,
+        "row_near_fs_charge_fc": row["near_fs_charge_fc"],
+        "model_far_ground_rise_mv": 1e3 * drop[-1],
+        "row_far_ground_rise_mv": row["far_ground_rise_mv"],
+        "model_code_voltage_mv": 1e3 * model.code_voltage(parameters, 255),
+        "row_code_voltage_mv": row["code_voltage_mv"],
+        "unit_current_ua": 1e6 * parameters.unit_current,
+        "pedestal_current_ua": 1e6 * parameters.pedestal_current,
+        "code_resistance_kohm": 1e-3 * parameters.code_resistance,
+        "follow_gain": parameters.follow_gain,
+        "offset_mv": 1e3 * parameters.offset,
+        "ground_leak_pct": 100 * parameters.ground_leak,
+        "supply_gain_pct": 100 * parameters.supply_gain,
+        "degeneration_resistance_kohm": 1e-3 * parameters.degeneration_resistance,
+        "amplifier_current_ua": 1e6 * parameters.amplifier_current,
+        "load_ratio": parameters.load_ratio,
+        "injection_capacitance_ff": 1e15 * parameters.injection_capacitance,
+        "front_end_loss_pct": 100 * parameters.front_end_loss,
+        "charge_gain_fc_per_v": 1e15 * model.charge_gain(parameters),
+        "pixel_charge_per_step_ff": pixel_per_step,
+        "row_charge_per_step_ff": row_per_step,
+        "inj_noise_uvrms": noise["inj_noise_uvrms"],
+        "charge_noise_e": model.charge_noise(parameters) / 1.602e-19,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"Error: {error}", flush=True)
+        sys.exit(1)
