@@ -28,6 +28,9 @@ class Parameters:
     injection_capacitance: float  # F
     front_end_loss: float  # fraction of the load step left on q
 
+    # edge supply
+    code_supply_gain: float = 0.0  # relative code voltage change per volt of edge supply
+
     # row
     segment_resistance: float = 1.5  # Ohm, on ground and on supply alike
     supply_nominal: float = 1.8  # V
@@ -38,9 +41,11 @@ class Parameters:
 
 
 # Edge
-def code_voltage(parameters, code):
+def code_voltage(parameters, code, supply=None):
+    supply = parameters.supply_nominal if supply is None else supply
     code = np.asarray(code, dtype=float)
-    return parameters.code_resistance * (parameters.pedestal_current + code * parameters.unit_current)
+    supply_factor = 1.0 + parameters.code_supply_gain * (supply - parameters.supply_nominal)
+    return parameters.code_resistance * (parameters.pedestal_current + code * parameters.unit_current) * supply_factor
 
 
 # Pixel
@@ -73,7 +78,7 @@ def row_drop(segment_resistance, currents):
 
 def row_charges(parameters, code, supply=None, offsets=None):
     offsets = np.zeros(PIXELS) if offsets is None else np.asarray(offsets)
-    code_volts = code_voltage(parameters, code)
+    code_volts = code_voltage(parameters, code, supply)
 
     # Settle the drop by iteration, since each pixel's current moves slightly with its own drop
     drop = np.zeros(PIXELS)

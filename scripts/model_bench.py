@@ -105,7 +105,8 @@ def simulate(folder, deck, names):
 
 
 # Block runs
-DAC_NAMES = ["unit_current_hg_ua", "pedestal_current_ua", "code_voltage_0_mv", "code_voltage_255_mv"]
+DAC_NAMES = ["unit_current_hg_ua", "pedestal_current_ua", "code_voltage_0_mv", "code_voltage_255_mv",
+             "dac_full_code_v", "dac_raised_code_v"]
 PIXEL_NAMES = ["pixel_full_code_v", "pixel_full_deg_v", "pixel_full_supply_a", "pixel_zero_code_v",
                "pixel_zero_deg_v", "pixel_zero_supply_a", "pixel_follow_deg_v", "pixel_raised_deg_v",
                "pixel_lowered_deg_v", "pixel_ground_step_v", "pixel_charge_fc", "pixel_inj_step_v",
@@ -156,8 +157,25 @@ echo "row_far_q_step_v = $&far_q_step"
 """
 
 
+def dac_supply_step():
+    switches = [f"von{group}" for group in range(5)]
+    lines = [".csparam model_supply = {vdd}", ".csparam model_supply_high = {vdd + 0.05}", ".control",
+             "* read the code voltage at code 255 with the supply 50 mV up",
+             "alter vhg dc = $&model_supply"]
+    lines += [f"alter {name} dc = $&model_supply" for name in switches]
+    lines += [f"alter {name.replace('von', 'vonn')} dc = 0" for name in switches]
+    lines += ["op", "let full_code_v = v(code) - v(sense)", "set full_code = \"$&full_code_v\"",
+              "alter vdd dc = $&model_supply_high", "alter vhg dc = $&model_supply_high"]
+    lines += [f"alter {name} dc = $&model_supply_high" for name in switches]
+    lines += ["op", "let raised_code_v = v(code) - v(sense)",
+              "echo \"dac_full_code_v = $full_code\"", "echo \"dac_raised_code_v = $&raised_code_v\"",
+              ".endc"]
+    return "\n".join(lines)
+
+
 def run_dac(folder):
-    deck = write_deck(folder, "dac", "Model: edge DAC operating points", bench_body("benches/dac.sp"))
+    body = bench_body("benches/dac.sp") + "\n" + dac_supply_step()
+    deck = write_deck(folder, "dac", "Model: edge DAC operating points", body)
     return simulate(folder, deck, DAC_NAMES)
 
 
@@ -194,6 +212,7 @@ def parameters_from(dac, pixel, noise, supply):
     pedestal_current = dac["pedestal_current_ua"] * 1e-6
     code_span = (dac["code_voltage_255_mv"] - dac["code_voltage_0_mv"]) * 1e-3
     code_resistance = code_span / (255 * unit_current)
+    code_supply_gain = (dac["dac_raised_code_v"] / dac["dac_full_code_v"] - 1.0) / 0.05
 
     full_deg = pixel["pixel_full_deg_v"]
     zero_deg = pixel["pixel_zero_deg_v"]
@@ -213,6 +232,7 @@ def parameters_from(dac, pixel, noise, supply):
 
     return model.Parameters(
         unit_current=unit_current, pedestal_current=pedestal_current, code_resistance=code_resistance,
+        code_supply_gain=code_supply_gain,
         follow_gain=follow_gain, offset=offset, ground_leak=ground_leak, supply_gain=supply_gain,
         degeneration_resistance=degeneration_resistance, amplifier_current=amplifier_current,
         load_ratio=load_ratio, injection_capacitance=injection_capacitance, front_end_loss=front_end_loss,
@@ -256,6 +276,10 @@ def main():
     error_pct = 100 * abs(model_far - row_far) / row_far
     (folder / "model_parameters.json").write_text(json.dumps(asdict(parameters), indent=1) + "\n")
 
+    # Leak that the gsense sign test alone would give
+    follow = (pixel["pixel_follow_deg_v"] - pixel["pixel_full_deg_v"]) / 0.01
+    sign_test_leak = 1.0 - follow
+
     # Charge per volt of load step, pixel run against the row's near pixel
     pixel_per_step = pixel["pixel_charge_fc"] / pixel["pixel_inj_step_v"]
     row_per_step = row["near_fs_charge_fc"] / row["row_near_inj_step_v"]
@@ -275,9 +299,11 @@ def main():
         "unit_current_ua": 1e6 * parameters.unit_current,
         "pedestal_current_ua": 1e6 * parameters.pedestal_current,
         "code_resistance_kohm": 1e-3 * parameters.code_resistance,
+        "code_supply_gain_pct_per_v": 100 * parameters.code_supply_gain,
         "follow_gain": parameters.follow_gain,
         "offset_mv": 1e3 * parameters.offset,
         "ground_leak_pct": 100 * parameters.ground_leak,
+        "sign_test_leak_pct": 100 * sign_test_leak,
         "supply_gain_pct": 100 * parameters.supply_gain,
         "degeneration_resistance_kohm": 1e-3 * parameters.degeneration_resistance,
         "amplifier_current_ua": 1e6 * parameters.amplifier_current,

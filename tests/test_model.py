@@ -71,6 +71,14 @@ def test_local_supply_sign():
     assert (high - low) / model.charge_gain(parameters) == pytest.approx(0.01 * 0.36, rel=2e-3)
 
 
+def test_code_supply_sign():
+    print("code voltage 2 % per volt of edge supply")
+    parameters = model.nominal(code_supply_gain=0.02)
+    assert model.code_voltage(parameters, 255, 1.9) == pytest.approx(1.002 * model.code_voltage(parameters, 255))
+    low, high = model.supply_sweep(parameters, [1.7, 1.9], position=1)
+    assert high / low == pytest.approx(1.002 / 0.998, rel=2e-4)
+
+
 def test_code_map_shape_and_order():
     print("full-row code map")
     charges = model.code_map(model.nominal(ground_leak=0.05))
@@ -132,7 +140,7 @@ def test_read_figures_error_line_fails():
 def test_parameters_from_runs():
     print("parameters from block figures")
     dac = {"unit_current_hg_ua": 0.5, "pedestal_current_ua": 5.0, "code_voltage_0_mv": 11.3,
-           "code_voltage_255_mv": 299.45}
+           "code_voltage_255_mv": 299.45, "dac_full_code_v": 0.3, "dac_raised_code_v": 0.3003}
     pixel = {"pixel_full_code_v": 0.3, "pixel_full_deg_v": 0.3, "pixel_full_supply_a": 13.2e-6,
              "pixel_zero_code_v": 0.01, "pixel_zero_deg_v": 0.01, "pixel_zero_supply_a": 3.2e-6 + 0.01 / 29e3,
              "pixel_follow_deg_v": 0.31, "pixel_raised_deg_v": 0.2996, "pixel_lowered_deg_v": 0.3001,
@@ -140,6 +148,7 @@ def test_parameters_from_runs():
              "pixel_q_step_v": 0.005}
     parameters = model_bench.parameters_from(dac, pixel, {"inj_noise_uvrms": 240}, 1.8)
     assert parameters.code_resistance == pytest.approx(0.28815 / 127.5e-6, rel=1e-9)
+    assert parameters.code_supply_gain == pytest.approx(0.02, rel=1e-6)
     assert parameters.ground_leak == pytest.approx(0.01, rel=1e-6)
     assert parameters.supply_gain == pytest.approx(-0.0025, rel=1e-6)
     assert parameters.front_end_loss == pytest.approx(0.005 / 0.505, rel=1e-9)
