@@ -9,7 +9,7 @@ CORNER ?= tt
 GENERATED := cells/code_decoder.spice cells/dac_array.spice \
 	benches/parts/row_netlist.spice benches/parts/row_uncompensated_netlist.spice
 
-.PHONY: setup netlists decoder dac-array row-netlists check-generated test row logic-test flow signoff clean
+.PHONY: setup netlists decoder dac-array row-netlists check-generated test row logic-test flow model-plots signoff clean
 
 # Python tools for scripts and tests
 $(VENV)/.done: requirements.txt
@@ -48,6 +48,9 @@ logic-test:
 
 flow:
 	$(PYTHON_BASE) scripts/run_flow.py
+
+model-plots: setup
+	$(PYTHON) scripts/model_plots.py
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -46,3 +46,94 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 with its reason and best figure.
 
 ## Results
+
+Every figure below is from the schematic netlists, with junction areas and estimated wire loads, in the run
+named beside it. `signoff run` means `signoff run signoff/aboline.toml` as `.ci/run` calls it: every row at
+the typical, slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, low)
+corners, with fixed-seed mismatch samples where a row asks for them. No block is drawn yet, so no figure comes
+from an extracted layout.
+
+RESULTS_TABLE
+
+The plots come from `make model-plots`, which reads the parameters of `signoff sim signoff/aboline.toml model --corner tt`:
+
+![Far-minus-near charge error against code](doc/model_far_near_error.png)
+![Full-scale charge against supply](doc/model_supply_sweep.png)
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| Reference | `cells/reference.spice` | vdd ground iref hg vbp vbc vbamp ped |
+| Unary cell | `cells/unary_cell.spice` | vdd vbp vbc on on_n out dump |
+| DAC array (generated) | `cells/dac_array.spice` | vdd vbp vbc on0..on254 on_n0..on_n254 out dump |
+| Code resistor | `cells/code_resistor.spice` | code sense |
+| Code decoder (generated from `rtl/code_decoder.sv`) | `cells/code_decoder.spice` | code0..code7 on0..on254 on_n0..on_n254 |
+| Amplifier | `cells/dda.spice` | vdd ground vbamp code src gsense sense out |
+| Pass stage | `cells/pass_stage.spice` | d g s ground |
+| Pulser | `cells/pulser.spice` | vdd ground inject mask d inj q |
+| Pixel (level) | `cells/pixel.spice` | vdd ground gsense code sense vbamp inject mask q |
+| Code register and logic top | `rtl/code_register.sv`, `rtl/code_logic.sv` | clock reset_n load code_in[7:0] on[254:0] on_n[254:0] |
+
+A ground port is named `ground` because ngspice treats a node called `gnd` as its global node 0. The code
+bits drive the decoder at 0 and vdd through 1 kOhm. The reference takes 1 uA into `iref` from the bench.
+A unit cell's `on` line is high when its current goes to the code node.
+
+## Benches
+
+Each bench is a plain ngspice deck under `benches/`, run through `signoff`:
+
+```
+signoff sim signoff/aboline.toml BENCH --corner tt        # one bench at one corner
+signoff sim signoff/aboline.toml pixel --samples 0        # skip the mismatch samples
+```
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| `row`, `row_uncompensated` | the whole row at code 255, one inject edge | near and far full-scale charge, near_far_error_pct, far ground rise, kit devices |
+| `inl` | the whole row, all 256 codes stepped in one transient | far_inl_lsb |
+| `noise` | edge DAC, reference and one pixel at code 16, .noise in both steering states | inj_noise_uvrms |
+| `pixel` | one pixel at code 255 | fs_charge_fc, gsense_follow_mv |
+| `mask` | a masked and an enabled pixel at code 255 | masked_charge_lsb |
+| `loop` | far pixel at its true bias, loop broken at pair A's src input, codes 0, 16, 255, both steering states | phase_margin_deg |
+| `power` | one pixel at code 0 | pixel_power_uw |
+| `headroom` | far pixel at code 255, slow devices | margins beyond saturation |
+| `dac`, `unary`, `decoder` | edge DAC, 64 unit cells, decoder in .op, .dc and .tran | code error, pedestal, unit spread, decoder errors |
+| `model` | block runs, the model and its own whole-row transient | far_fs_error_pct |
+| `logic`, `flow` | Icarus bench and reset test; OpenROAD flow of the code logic | failures, unknown outputs, slack, violations |
+
+Charge is the integral of the total current leaving a pixel's `q` into its charge amplifier, taken through a
+0 V ammeter and integrated on a 1 fF bench capacitor, from just before the inject edge until the amplifier
+has settled. A bench that sets a code also runs operating points at code 0 and code 255 and stops with
+`Error:` when its code voltage is more than 1 LSB from (code + 10) LSB.
+
+The row generator `scripts/gen_row.py` writes `benches/parts/row_netlist.spice` and
+`benches/parts/row_uncompensated_netlist.spice`: 64 supply and 64 ground segments of 1.5 Ohm, 64-segment RC
+estimates on the code, sense, bias and inject lines, complete near and far pixels, and 62 lumped stand-ins.
+Each stand-in draws the near pixel's current through a bench source that copies the near pixel's gate-to-ground
+voltage, and the amplifier current through a PMOS gated by `vbamp`.
+
+## Model
+
+`model/aboline_model.py` maps code, pixel position and supply to charge. Its parameters come from the block
+runs of the `model` bench at the same corner: unit current, pedestal and code resistance from the edge DAC,
+gain, offset, ground rejection, supply rejection and front-end loss from one pixel driven as in the row, the
+amplifier current, and the injection-node noise. The row drop at position k is the 1.5 Ohm segment resistance
+times the sum, over the first k segments, of the current of every pixel beyond them, 2080 times a pixel's
+current at the far end.
+
+## Make targets
+
+| Target | Action |
+|---|---|
+| `make setup` | Python environment in `build/venv` (numpy, scipy, pytest, matplotlib) |
+| `make netlists` | regenerate the decoder, DAC array and row netlists |
+| `make check-generated` | regenerate and compare with the committed files |
+| `make row` | the whole row, compensated and not, at `CORNER` (default tt) |
+| `make test` | the pytest suite |
+| `make logic-test`, `make flow` | the logic benches and the OpenROAD flow |
+| `make model-plots` | the model's plots, after a model run at typical |
+| `make signoff` | the whole sign-off |
+
+Open items, with their reasons and best figures, are in `signoff/pending`. Design failures and run times are in
+`doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
