@@ -64,6 +64,38 @@ across it), which gave a 14 mV offset. Long inputs raise the low-threshold devic
 mirror lowers its gate voltage, so pair B now keeps its drain clear. A 0.42 um wide cascode had 1.25 V of
 Vsg and 0.32 V of Vdsat, too much for the tail, and was widened to 4 um.
 
+Second amplifier cut
+--------------------
+
+The first cut missed over corners. At fast_hot pair B kept only 0.2 V across it against pair A's 0.47 V, so its
+gm was 3.5% low: the pass source followed a 10 mV ground-sense step by 9.71 mV, and the row's near-to-far
+error was 0.85%. Tail A's cascode was also 15 mV short of saturation at slow_cold for the far pixel. Both input
+pairs now drain into folded low nodes about 0.15 to 0.2 V above ground, carried up by NMOS cascodes, so both
+pairs keep their drain room and lose the same share of signal. The near-to-far error at fast_hot fell to
+0.17%. The fixes on the way:
+
+- With only pair B folded, the ground-sense test read 9.54 mV at tt. Pair B's signal split at its low node
+  between the cascode (about 12 uS) and the load's output conductance (0.26 uS), so only pair B lost 2 to 5%.
+  Folding both pairs makes the loss common.
+- With the cascode gates on pair B's common source, the load went into triode at fast_hot, because the PMOS
+  Vsg falls 0.27 V over the corners and the NMOS Vgs only 0.10 V. A strong-inversion NMOS diode now biases the
+  cascodes.
+- A pfet_01v8_lvt of L = 32 um stopped ngspice, since the kit's bins end at L = 20.2 um. The tail mirrors are
+  L = 20 um.
+- 17 of 30 pixel samples failed the 0.2 mV ground-sense limit: the W = 1 um, L = 4 um tail mirrors gave
+  about 3.8% spread in the tail ratio. Mirrors of W = 5 um, L = 20 um (the same W/L) give 0.05 to 0.065 mV
+  of spread in the test. They draw about 0.84 uA each instead of 1 uA.
+- The input offset sigma was about 5.5 mV, from small pairs and weak-inversion loads whose gm was 4.5 times
+  the pairs'. Pairs of W = 40 um, L = 8 um and loads of W = 20 um, L = 12 um give 1.28 mV.
+- Lengthening the loads put a pole at the mirror node and dropped the phase margin to 53.5 deg at fast_hot. The
+  zero resistor grew from l = 170 um to l = 450 um (about 118 kOhm) to cancel it.
+- The first pixel bench fed the code line with a current into one kit code-resistor segment, whose own
+  mismatch added about 0.6% a sample. The real code resistor is shared by the row and adds nothing to the
+  pixel-to-pixel spread, so the bench now drives the code line from a voltage through a plain 2.26 kOhm
+  resistor.
+
+The amplifier now draws about 3.4 uA at tt, and the row's stand-ins draw the same through W = 3.4 um.
+
 Charge amplifier at slow_cold
 -----------------------------
 
@@ -96,6 +128,15 @@ per-corner slack hook returns seconds, and the first reader printed 0.000 ns. It
 checks the result against the flow's own worst slack. A reset set by a variable initialiser produced no edge
 at time 0, so the reset test found every output unknown until reset was driven at 1 ns.
 
+Model bench
+-----------
+
+The model first took the pixel's gain from the single-pixel bench, which then read 1% high (see the charge
+measure above), so the model takes its gain from one pixel driven and integrated as in the row. The ground
+rejection taken from the ground-sense test alone (gsense raised, the pixel ground still) missed the
+common-mode part: at fast_hot with the first amplifier it gave 2.9% of leak, where raising the pixel's ground
+and gsense together gave 6.0%, and only the second reproduced the row. The model uses the common-mode run.
+
 Run times
 ---------
 
@@ -108,11 +149,14 @@ Measured on this machine, one ngspice thread a run, schematic netlists:
      - Kit devices
      - CPU time
    * - ``row``, one corner
-     - 1,484
-     - 75 s (20 s of it expanding the kit devices)
+     - 1,494
+     - 60 to 100 s (20 s of it expanding the kit devices)
    * - ``inl``, one sample
-     - 1,484
+     - 1,494
      - 6.5 min
+   * - ``model``, one corner
+     - up to 1,494 a deck
+     - 2 to 3.5 min
    * - ``dac``, one corner
      - 1,052
      - 10 s

@@ -53,7 +53,24 @@ the typical, slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast
 corners, with fixed-seed mismatch samples where a row asks for them. No block is drawn yet, so no figure comes
 from an extracted layout.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| Near-to-far error in full-scale charge | at most 0.5% | 0.020% | 0.032% | 0.175% | `signoff run` |
+| Same row without compensation | at least 8% (reference case) | 13.07% | | | `signoff run` |
+| Far-pixel full-scale charge | 4.9 to 5.4 fC at tt, 3.2 to 7.8 fC | 5.051 fC | 6.746 fC | 3.647 fC | `signoff run` |
+| Pixel-to-pixel sigma of full-scale charge, 30 samples | at most 2% | 0.71% | | | `signoff run` |
+| Far-pixel INL, 10 samples | at most 1 LSB (stretch 0.5) | | 0.12 LSB | 0.28 LSB | `signoff run`, worst sample |
+| Injection-node noise at code 16, 1 kHz to 5 MHz (.noise estimate, both steering states) | at most 400 uVrms (stretch 300) | 254 uVrms | 255 uVrms | 258 uVrms | `signoff run` |
+| Masked-pixel charge at code 255, 70 C | at most 0.25 LSB | 1.3e-7 LSB | 4.6e-7 LSB | 3.5e-7 LSB | `signoff run` |
+| Amplifier phase margin, least of codes 0, 16, 255 and both steering states | at least 55 deg | 67.7 deg | 73.4 deg | 62.1 deg | `signoff run` |
+| Pixel power at code 0 | at most 10 uW | 6.83 uW | | | `signoff run` |
+| Pass source movement for 10 mV of ground sense | 9.8 to 10.2 mV (the project's own) | 10.01 mV | 10.02 mV | 9.94 mV | `signoff run` |
+| Model against its own row, far full-scale charge | at most 1% | MODEL_TT | MODEL_SC | MODEL_FH | `signoff sim ... model` |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | `signoff run` |
+| Routed code logic: setup and hold slack, DRC and antenna violations | at least 0 ns, 0 | 32.97 ns, 0.174 ns, 0, 0 | | | `signoff run` (flow) |
+
+The pixel sigma row is judged at the typical corner. The masked pixel's charge is only what the schematic can
+show: coupling from the inject line into `q` appears once the pixel is drawn and extracted.
 
 The plots come from `make model-plots`, which reads the parameters of `signoff sim signoff/aboline.toml model --corner tt`:
 
