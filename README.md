@@ -65,7 +65,7 @@ from an extracted layout.
 | Amplifier phase margin, least of codes 0, 16, 255 and both steering states | at least 55 deg | 67.7 deg | 73.4 deg | 62.1 deg | `signoff run` |
 | Pixel power at code 0 | at most 10 uW | 6.83 uW | | | `signoff run` |
 | Pass source movement for 10 mV of ground sense | 9.8 to 10.2 mV (the project's own) | 10.01 mV | 10.02 mV | 9.94 mV | `signoff run` |
-| Model against its own row, far full-scale charge | at most 1% | MODEL_TT | MODEL_SC | MODEL_FH | `signoff sim ... model` |
+| Model against its own row, far full-scale charge | at most 1% | 0.003% | 0.0003% | 0.011% | `signoff sim signoff/aboline.toml model` at each corner |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | `signoff run` |
 | Routed code logic: setup and hold slack, DRC and antenna violations | at least 0 ns, 0 | 32.97 ns, 0.174 ns, 0, 0 | | | `signoff run` (flow) |
 
