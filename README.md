@@ -43,7 +43,10 @@ Yosys, Icarus Verilog, OpenROAD with its flow scripts, the SKY130 kit under `$PD
 The project needs the `signoff` command, which judges every row of the specification over the corners and
 mismatch samples. `make signoff` (or `signoff run signoff/aboline.toml`) runs it whole. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
-with its reason and best figure.
+with its reason and best figure. Today `signoff/aboline.toml` judges the schematic netlists, and its last run
+in CI ended SIGNOFF PASS. The pixel core is not drawn yet, so the rows that bind on the extracted core have no
+configuration of kind analog to judge them. Those parts stand in `signoff/pending` and the injector is not
+signed off until they exist and pass.
 
 ## Results
 
