@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry records a failure met while designing, its cause and the fix. Figures are from schematic runs at
-the typical corner unless a corner is named.
+Each entry records a failure met while designing, its cause and the fix. Every figure here is from the
+schematic netlists, from ``signoff sim signoff/aboline.toml BENCH --corner C`` on the bench that the entry
+names, at the typical corner unless a corner is named, and with the design as it stood when the failure was
+met. Figures of the finished design are in the README's results table.
 
 Ground port named ``gnd``
 -------------------------
