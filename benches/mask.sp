@@ -10,7 +10,7 @@ ibias vbamp 0 1u
 
 * Drive the code line like the DAC at code 255
 icode 0 code 132.5u
-xcoderes code 0 0 sky130_fd_pr__res_high_po_1p41 l=8.6
+xcoderes code 0 0 sky130_fd_pr__res_high_po_0p69 l=3.68
 
 * Share the inject line, mask one pixel
 vinject inject_drive 0 pulse(0 {vdd} 1u 1n 1n 2u 10u)

@@ -12,7 +12,7 @@ ibias vbamp 0 1u
 
 * Drive the code line like the DAC at code 0
 icode 0 code 5u
-xcoderes code 0 0 sky130_fd_pr__res_high_po_1p41 l=8.6
+xcoderes code 0 0 sky130_fd_pr__res_high_po_0p69 l=3.68
 
 * Toggle inject every microsecond
 vmask mask 0 0

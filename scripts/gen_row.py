@@ -16,10 +16,11 @@ LINE_OHM = 42
 LINE_FARAD = 15e-15
 
 # Lumped stand-in resistors, drawn to the resistance of the complete pixel's unit strings.
-# One unit (l = 8.6 um) reads 2258 ohm and every further um 230.7 ohm at tt, so 13 units
-# take l = 126.0 um and 22 units l = 214.1 um in one piece.
-DEGENERATION_L = 126.0
-LOAD_L = 214.1
+# One unit (w = 0.69 um, l = 3.68 um) reads 2259 ohm and every further um 471 ohm at tt, so
+# 13 units take l = 61.23 um and 22 units l = 104.40 um in one piece.
+RESISTOR = "sky130_fd_pr__res_high_po_0p69"
+DEGENERATION_L = 61.23
+LOAD_L = 104.40
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -78,10 +79,10 @@ def write_row(compensated, amp_width, gate_node, root=ROOT):
         lines.append(f"xamp_{index} {gnd} vbamp_{index} {vdd} {vdd} sky130_fd_pr__pfet_01v8_lvt "
                      f"w={amp_width} l=4 ad={0.29 * amp_width:.3f} as={0.29 * amp_width:.3f} "
                      f"pd={2 * (amp_width + 0.29):.3f} ps={2 * (amp_width + 0.29):.3f}")
-        lines.append(f"xload_{index} {vdd} drain_{index} {gnd} sky130_fd_pr__res_high_po_1p41 l={LOAD_L}")
+        lines.append(f"xload_{index} {vdd} drain_{index} {gnd} {RESISTOR} l={LOAD_L}")
         lines.append(f"xpass_{index} drain_{index} gate_{index} source_{index} {gnd} {model} {sizes}")
         lines.append(f"xdegeneration_{index} source_{index} {gnd} {gnd} "
-                     f"sky130_fd_pr__res_high_po_1p41 l={DEGENERATION_L}")
+                     f"{RESISTOR} l={DEGENERATION_L}")
         lines.append(f"egate_{index} gate_{index} {gnd} xnear.{gate_node} {ground(1)} 1")
     return lines
 
