@@ -1,10 +1,10 @@
-Pixel loop stability at the far end of the row
+Pixel loop stability at the near and far ends of the row
 .include benches/parts/charge_amp.spice
 
-* Supply the far pixel through the row drop
+* Supply the pixel through the row drop, set for each case below
 vsupply vdd 0 {vdd}
-vlocal vdd pixel_vdd 41.6m
-vground pixel_ground 0 41.6m
+vlocal vdd pixel_vdd 0
+vground pixel_ground 0 0
 
 * Build vbamp from 1 uA at the edge
 xbias vbamp vbamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,38 +40,51 @@ let high = v(vdd)
 set inject_high = "$&high"
 set worst_margin = 1000
 set worst_unity = 0
-foreach code 0 16 255
-  let current = ($code + 10)*0.5e-6
-  let drop = 10.6e-3 + 31e-3*$code/255
-  alter icode dc = $&current
-  alter vlocal dc = $&drop
-  alter vground dc = $&drop
-  foreach level 0 $inject_high
-    alter vinject dc = $level
-    op
-    let code_mv = v(code)*1000
-    let inj_dc = v(inj)
-    set code_value = "$&code_mv"
-    set inj_value = "$&inj_dc"
-    ac dec 40 100 1g
-    let gain = -v(src)/v(dda_src)
-    let gain_db = db(gain)
-    let phase = 180/pi*cph(gain)
-    let unity = -1
-    meas ac unity when gain_db=0 fall=1
-    if (unity < 0)
-      echo "Error: no unity crossing at code $code, inject $level"
-    end
-    meas ac phase_unity find phase at=unity
-    let margin = 180 + phase_unity
-    let unity_khz = unity/1000
-    echo "case code $code, code voltage $code_value mV, inject $level, inj $inj_value V: $&margin deg at $&unity_khz kHz"
-    if (margin < $worst_margin)
-      set worst_margin = "$&margin"
-      set worst_unity = "$&unity_khz"
+set worst_case = "none"
+
+* Step the near and far pixel through three codes and both steering states
+* The near pixel sits at full bias with no drop. The far pixel takes the drop of its code on both rails.
+foreach far 0 1
+  if $far = 0
+    set position = "near"
+  else
+    set position = "far"
+  end
+  foreach code 0 16 255
+    let current = ($code + 10)*0.5e-6
+    let drop = $far*(10.6e-3 + 31e-3*$code/255)
+    alter icode dc = $&current
+    alter vlocal dc = $&drop
+    alter vground dc = $&drop
+    foreach level 0 $inject_high
+      alter vinject dc = $level
+      op
+      let code_mv = v(code)*1000
+      let inj_dc = v(inj)
+      set code_value = "$&code_mv"
+      set inj_value = "$&inj_dc"
+      ac dec 40 100 1g
+      let gain = -v(src)/v(dda_src)
+      let gain_db = db(gain)
+      let phase = 180/pi*cph(gain)
+      let unity = -1
+      meas ac unity when gain_db=0 fall=1
+      if (unity < 0)
+        echo "Error: no unity crossing for the $position pixel at code $code, inject $level"
+      end
+      meas ac phase_unity find phase at=unity
+      let margin = 180 + phase_unity
+      let unity_khz = unity/1000
+      echo "case $position code $code, code voltage $code_value mV, inject $level, inj $inj_value V: $&margin deg at $&unity_khz kHz"
+      if (margin < $worst_margin)
+        set worst_margin = "$&margin"
+        set worst_unity = "$&unity_khz"
+        set worst_case = "$position pixel, code $code, inject $level"
+      end
     end
   end
 end
+echo "worst case: $worst_case"
 echo "phase_margin_deg = $worst_margin"
 echo "unity_gain_khz = $worst_unity"
 .endc
