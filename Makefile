@@ -7,7 +7,8 @@ CONFIG := signoff/aboline.toml
 CORNER ?= tt
 
 GENERATED := cells/code_decoder.spice cells/dac_array.spice \
-	benches/parts/row_netlist.spice benches/parts/row_uncompensated_netlist.spice
+	benches/parts/row_netlist.spice benches/parts/row_uncompensated_netlist.spice \
+	benches/parts/row_inl_netlist.spice
 
 .PHONY: setup netlists decoder dac-array row-netlists check-generated test row logic-test flow model-plots signoff clean
 

@@ -1,5 +1,5 @@
 * Aboline far-pixel INL over all 256 codes
-.include benches/parts/row_netlist.spice
+.include benches/parts/row_inl_netlist.spice
 .include benches/parts/row_stimulus.spice
 
 * code staircase, one code every 5 us, 1 kOhm and 1 ns edges
@@ -27,17 +27,21 @@ save v(code) v(sense) v(xfar.src) v(grow_64)
 
 * hold inject low and step through every code in one transient
 * Under the sign-off's HSPICE mode a .dc sweep restarts the operating-point search at every point,
-* about 6 s a point on this row, so the codes are stepped in time instead.
+* about 6 s a point on this row, so the codes are stepped in time instead. Each code change costs
+* about 40 time points whatever the dwell, so the time goes into KLU, device bypass and a row with
+* merged stand-ins.
 alter @vinject[pulse] = [ 0 0 1 1n 1n 1 2 ]
-option trtol=7
+option klu bypass=1
 tran 10n 1.2775m 0 1u
 
-* sample each code at the middle of its step
+* sample each code at the end of its step
+* The far pixel settles with a time constant near 1 us, so a sample at the middle of the step sits
+* 0.1 LSB short of its final value, and more after a major carry. The end of the step is 0.005 LSB short.
 let far_volts = vector(256)
 let code_volts = vector(256)
 let index = 0
 while index < 256
-  let sample_time = index * 5u
+  let sample_time = index * 5u + 2.25u
   meas tran far_now find v(xfar.src) at=$&sample_time
   meas tran ground_now find v(grow_64) at=$&sample_time
   meas tran code_now find v(code) at=$&sample_time

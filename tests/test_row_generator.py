@@ -45,6 +45,20 @@ def test_row_segments_and_stand_ins():
     assert len([line for line in lines if line.startswith("egate_")]) == 62
 
 
+def test_merged_stand_ins_keep_the_far_drop():
+    print("writing the row with merged stand-ins")
+    lines = gen_row.write_row(True, 3.0, "gate", lumped=True)
+    passes = [line.split() for line in lines if line.startswith("xpass_")]
+    assert [fields[0] for fields in passes] == ["xpass_32", "xpass_33"]
+    copies = {int(fields[0].split("_")[1]): int(fields[-1].removeprefix("m="))
+              for fields in passes}
+    assert sum(copies.values()) == 62
+    assert sum(position * count for position, count in copies.items()) == sum(range(2, 64))
+    assert all(line.endswith(" m=31") for line in lines
+               if line.startswith(("xamp_", "xload_", "xdegeneration_")))
+    assert len([line for line in lines if line.startswith("egate_")]) == 2
+
+
 def test_gsense_tie_differs_between_rows():
     print("comparing the ground sense tie of both rows")
     compensated = gen_row.write_row(True, 3.0, "gate")
@@ -70,7 +84,7 @@ def test_generator_matches_committed_netlists(tmp_path):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     subprocess.run([sys.executable, "scripts/gen_row.py", "--root", str(tmp_path)],
                    cwd=ROOT, check=True)
-    for name in ("row_netlist.spice", "row_uncompensated_netlist.spice"):
+    for name in ("row_netlist.spice", "row_uncompensated_netlist.spice", "row_inl_netlist.spice"):
         fresh = (tmp_path / "benches" / "parts" / name).read_text()
         assert fresh == (ROOT / "benches" / "parts" / name).read_text()
 
