@@ -45,8 +45,9 @@ echo "steered_noise_uvrms = $&steered_uv"
 echo "inj_noise_uvrms = $&inj_noise_uvrms"
 
 * check that the poly load makes thermal noise
-* With the current parked in the dummy only the 50 kOhm load string drives inj, about 64 uVrms.
-let thermal_floor = 1e6 * sqrt(4 * 1.38e-23 * 273 * 40e3 * 5e6)
+* With the current parked in the dummy only the 50 kOhm load string drives inj, about 64 uVrms. The floor
+* is the full-band noise of 25 kOhm, so the kit's low resistor corner passes and a silent resistor does not.
+let thermal_floor = 1e6 * sqrt(4 * 1.38e-23 * 273 * 25e3 * 5e6)
 if parked_uv < thermal_floor
   echo "Error: parked inj noise $&parked_uv uVrms is under the load's thermal floor $&thermal_floor uVrms"
 end
