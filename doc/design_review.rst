@@ -8,6 +8,9 @@ plan and the specification added cases 9 and 10. The plan was changed for every 
 names the bench, row or run that shows the case; where that part is not built yet, the case stands in
 ``signoff/pending``.
 
+Plan
+----
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -60,8 +63,11 @@ names the bench, row or run that shows the case; where that part is not built ye
      - Pair A sits 0.26 to 0.34 V above pair B. Uncascoded tails then differ by that voltage over their Early
        voltage, and at 0.12% of error per 1% of tail ratio the 0.5% row needs an Early voltage of 10 V.
      - medium
-     - Both tails are cascoded, pair B's cascode gate on the code line. The tail ratio must stay within 2%.
-     - ``row`` prints the tail ratio of the near and far amplifiers; near_far_error at every corner
+     - Tail B is cascoded with its cascode gate on the code line, which holds tail B's drain where pair A's
+       common source sits. Both tail mirrors then see the same drain voltage, so tail A needs no cascode and
+       keeps its drain room in the slow far pixel. The tail ratio must stay within 2%.
+     - The project's row tail_ratio (``headroom`` bench, far pixel, every corner); near_far_error at every
+       corner
    * - 7
      - Stand-in pixels drawn as unit strings put 1,700 to 3,500 kit devices in the row deck, 81 to 282 s of
        expansion and up to 3.5 GB a run.
@@ -75,7 +81,7 @@ names the bench, row or run that shows the case; where that part is not built ye
      - medium
      - The model bench compares with its own whole-row transient, and the front-end loss is a parameter
        from the pixel transient.
-     - model_agreement (pending: the model is not built yet)
+     - model_agreement (``model`` bench, every corner)
    * - 9
      - Charge taken as the current through the injection capacitor misses coupling that bypasses it. A drawn,
        masked pixel with 10 aF from the inject line to ``q`` puts about 1 LSB into the front end at 1.98 V,
@@ -93,3 +99,63 @@ names the bench, row or run that shows the case; where that part is not built ye
      - The analog configuration of the drawn pixel must also run the ``row`` bench with the extracted netlist
        as the near and the far pixel, and hold near_far_error there at every corner.
      - Pending until the layout exists
+
+Landed row
+----------
+
+The whole row, as it first landed on schematic netlists, was read again by a reader who had no part in it.
+Each case below was shown by a simulation of the landed netlists at one corner or by a sum over them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 11
+     - The pixel core cannot be drawn in a pixel. Device bodies alone took 4,431 um2 (input pairs 1,280,
+       tail-B cascode 640, load mirror 480, resistor strings 1,496, MIM 788), 8,900 to 12,700 um2 once drawn,
+       against a 100 um pixel that also holds the front end, discriminators and counters.
+     - high
+     - The resistors are drawn from a 0.69 um wide unit of the same resistance, the amplifier is re-sized
+       against a drawn core of at most 2,500 um2, and the MIM capacitors sit over the devices.
+     - The project's row pixel_area (``signoff/pixel.toml``, drawn pixel)
+   * - 12
+     - A code change injects charge into every far pixel, masked or not. The load and dummy return to the
+       local supply, whose drop follows the code, so a jump from code 0 to 255 puts 15.5 LSB into the far
+       front end at tt.
+     - high
+     - The code logic is to move to a newly loaded code one LSB per clock, with a gain change only at
+       code 0. That logic is later work and stands in ``signoff/pending``.
+     - A row bench of the logic's code sequence with the far pixel masked (pending)
+   * - 13
+     - The loop bench ran only the far pixel, whose margin at fast_hot (62.1 deg) was not the worst. The near
+       pixel at full bias had 59.9 deg.
+     - medium
+     - The ``loop`` bench takes the worst of the near pixel at full bias and the far pixel at its true bias,
+       at codes 0, 16 and 255 and both steering states.
+     - phase_margin (``loop`` bench, every corner)
+   * - 14
+     - The code check compared the code voltage with (code + 10) LSB at either gain, while the pedestal is
+       20 low-gain LSB, so every code-setting bench stops with an error at low gain.
+     - medium
+     - The check is to take the gain into account. The low-gain benches are later work and stand in
+       ``signoff/pending``.
+     - The recorded low-gain INL run and a low-gain case of ``dac`` (pending)
+   * - 15
+     - One INL sample took 11.1 CPU minutes at fast_hot, past the bench's 10-minute time-out, so every
+       sample timed out. Each code change costs about 40 time points whatever the dwell, and the XSPICE
+       decoder resets ``trtol`` to 1.
+     - budget
+     - The INL bench runs KLU and a row whose 62 stand-ins are merged into two groups with the same far drop.
+       A shorter dwell saves no time and leaves the far pixel unsettled.
+     - Run times in the design notes; far_inl at slow_cold and fast_hot
+   * - 16
+     - This table named a tail cascode and a printed tail ratio that did not exist and called the model
+       unbuilt.
+     - low
+     - Cases 6 and 8 describe the design as it stands and name tests that exist.
+     - This table against the benches
