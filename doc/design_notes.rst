@@ -45,6 +45,31 @@ operating-point search and falls back to gmin stepping. The whole row took about
 sample. The ``inl`` bench now steps the code through all 256 values in one transient, 5 us a code, and reads
 each code at the middle of its step. One sample takes about 6.5 CPU minutes, over the 2-minute budget.
 
+INL run time
+------------
+
+One INL sample at fast_hot did not finish within the bench's 10-minute time-out (``signoff sim`` of ``inl``
+at fast_hot, 10.0 CPU minutes). The remedies were tried on the ``inl`` deck of that run cut to its first 32
+codes, run by hand at fast_hot:
+
+- A dwell of 1.5 us took as long as one of 5 us (61 s against 62 s). Each code change costs about 40 time
+  points whatever the dwell: the decoder's events cut the step to about 10 ps, and the step then doubles up
+  to its 1 us limit.
+- ngspice runs SPARSE unless told. KLU took 62 s where SPARSE took 99 s, with the same INL to five digits.
+- The 62 stand-ins are merged into 31 copies at each of pixels 32 and 33, which loads the row with the same
+  sum of position times current, so the far drop is kept. This takes 240 kit devices out of the deck and
+  moved the INL of the first 32 codes by 0.0002 LSB.
+- Device bypass saved another 10% and moved that INL by 0.005 LSB.
+- Stepping the codes in Gray order saved 7% of the time points and was not kept.
+
+With KLU and the merged stand-ins the whole sample took 6.3 CPU minutes at fast_hot. That is still three
+times the 2-minute budget, and stands in ``signoff/pending`` with these attempts.
+
+The same runs showed that the far pixel settles with a time constant near 1 us, so a sample at the middle of
+each 5 us step was about 0.1 LSB short, and more after a major carry. The first 32 codes read 0.109 LSB with
+a 5 us dwell and 0.048 LSB with 8 us. Sampled 0.5 us before the end of each step they read 0.038 and
+0.035 LSB, so the bench now samples there.
+
 Unit-cell spread
 ----------------
 
@@ -97,6 +122,39 @@ pairs keep their drain room and lose the same share of signal. The near-to-far e
   resistor.
 
 The amplifier now draws about 3.4 uA at tt, and the row's stand-ins draw the same through W = 3.4 um.
+
+Core area
+---------
+
+The second amplifier cut could not be drawn in a pixel. The device bodies of the amplifier, pass stage and
+pulser took 4,431 um2 (input pairs 1,280, tail-B cascode 640, load mirror 480, resistor strings 1,496, MIM
+788), 8,900 to 12,700 um2 once drawn, against a budget of 2,500 um2. The resistors moved from the 1.41 um
+wide unit (l = 8.6 um) to a 0.69 um wide unit of the same resistance (l = 3.68 um, 2,259 ohm at tt), a quarter
+of the area per ohm, and the edge code resistor moved with them so the ratio still tracks. The amplifier's
+MOS gate area went from 2,928 um2 to 603 um2 (pairs 1,280 to 320, tail-B cascode 640 to 15, load mirror 480
+to 144, tails 200 to 50, second stage 192 to 16), and its 118 kOhm zero resistor of 634 um2 became 41 kOhm of
+0.35 um poly, 14 um2. The 1.57 pF compensation capacitor is kept and placed over the devices. The amplifier now
+draws 3.22 uA at tt, and the stand-ins draw the same through W = 3.2 um. The failures on the way, each from
+``signoff sim`` of the bench named at its corner:
+
+- Input pairs of W = 16 um, L = 5 um read 9.849 mV in the ground-sense test at fast_hot, and the row gave
+  0.390% near-to-far error there. Pair B sits only 0.17 V above the folding nodes at fast_hot, and the short
+  device's gm fell 1.7% below pair A's. W = 20 um, L = 4 um was worse (9.765 mV) because its lower Vsg takes
+  more of pair B's room. L = 8 um, W = 10 um gives 9.93 mV and 0.159%.
+- A tail-B cascode of W = 8 um, L = 2 um, sized for the shorter pairs, put its source 40 to 50 mV below pair
+  A's common source in the far pixel at slow_cold and fast_hot (operating points outside the benches).
+  W = 5 um, L = 3 um brings it within 5 mV at every corner, and the tail ratio is now within 0.016%.
+- The first folding cascodes (W = 4 um, L = 4 um at 0.15 uA) left the folding nodes at 0.16 V, so the load
+  mirror kept only 25 mV beyond saturation in the slow_cold far pixel. The feed current fell to 80 nA and the
+  cascodes widened. At W = 6 um the ``headroom`` bench still read 49.9 mV at tt and 41.8 mV at fast_hot;
+  W = 8 um gives 61, 69 and 53 mV at tt, slow_cold and fast_hot, for 0.04% more near-to-far error at fast_hot.
+- A load mirror in triode (W = 3 um, L = 18 um), tried for a lower gm, sat 70 mV inside triode at slow_cold,
+  and the folding cascodes' mismatch took back its offset saving.
+- Without the zero resistor the ``loop`` margin was 61.5, 60.6 and 63.7 deg, from a right-half-plane zero near
+  1.4 MHz. 41 kOhm moves it to about 3.5 MHz and gives 73 to 75 deg.
+
+The pixel sigma rose from 0.93% to 1.18% over 30 samples at tt, because the amplifier's offset sigma rose from
+about 2.0 mV to 3.4 mV, shared about equally by the pairs and the load mirror.
 
 Charge amplifier at slow_cold
 -----------------------------
