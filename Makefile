@@ -5,11 +5,13 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/aboline.toml
 CORNER ?= tt
+CROSSINGS := crossings/crossings.toml
+CROSSING_BENCHES := dac unary decoder pixel loop headroom mask power noise row
 
 GENERATED := cells/code_decoder.spice cells/dac_array.spice \
 	benches/parts/row_netlist.spice benches/parts/row_uncompensated_netlist.spice
 
-.PHONY: setup netlists decoder dac-array row-netlists check-generated test row logic-test flow model-plots signoff clean
+.PHONY: setup netlists decoder dac-array row-netlists check-generated test row logic-test flow model-plots signoff crossings clean
 
 # Python tools for scripts and tests
 $(VENV)/.done: requirements.txt
@@ -54,6 +56,10 @@ model-plots: setup
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# Short benches at the crossings of the ranges, outside CI
+crossings: netlists
+	$(PYTHON) scripts/run_crossings.py $(CROSSINGS) $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build
