@@ -47,7 +47,7 @@ def parse(bench, corner, text):
             name, status, rest = match.groups()
             value, _, limit = rest.partition(" (")
             limit = limit.split(")")[0]
-            rows[name] = (status.split()[0], value.strip(), limit)
+            rows[name] = (status.split(" on the ")[0], value.strip(), limit)
             continue
         if line.startswith(prefix) and ": " in line:
             body = line.split(": ", 1)[1]
@@ -222,7 +222,7 @@ def main():
           f"tables in {OUTPUT}/table.txt, .md and .csv, runs in {OUTPUT}/runs")
     for run in done:
         if not run.complete:
-            print(f"Could not complete {run.bench} at {run.corner}: {run.errors[0]}")
+            print(f"Could not complete {run.bench} at {run.corner} (kept in {run.keep}): {run.errors[0]}")
     if failed:
         sys.exit(1)
 
