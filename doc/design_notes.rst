@@ -171,3 +171,177 @@ Measured on this machine, one ngspice thread a run, schematic netlists:
    * - ``flow`` (4 cores)
      - 1,225 cells
      - 195 s wall
+
+Crossings of the ranges
+-----------------------
+
+The sign-off judges every row at tt, slow_cold and fast_hot. Before the corners count as closed, you also run
+the short bench of each block at the crossings that the specification's ranges allow, outside CI, with
+``make crossings``. The target runs ``signoff sim crossings/crossings.toml BENCH --corner C`` for the
+``dac``, ``unary``, ``decoder``, ``pixel`` (no mismatch samples), ``loop``, ``headroom``, ``mask``, ``power``,
+``noise`` and ``row`` benches at the four corners below, two runs at a time. It keeps every run under
+``build/crossings/runs`` and ends with one table of every figure and row verdict in
+``build/crossings/table.txt``. A run that stops with ``Error:`` is marked FAILED and makes the target exit
+non-zero, while a missed row is only reported. The configuration includes the sign-off's own, so every row
+and bench comes with it, and the target runs only the corners that it adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+     - Why it is the hardest case
+   * - ``crossing_slow_cold``
+     - ss
+     - 1.62 V
+     - 0 C
+     - high
+     - The higher code voltage and load step take the most room from pair A's tail and the pass device.
+   * - ``crossing_fast_hot``
+     - ff
+     - 1.62 V
+     - 70 C
+     - low
+     - The smallest code voltage and charge at 70 C, and the least capacitance in the loop.
+   * - ``crossing_slow_rc_low``
+     - ss
+     - 1.62 V
+     - 0 C
+     - low
+     - The least code voltage and charge of all, since the poly loses resistance in the cold.
+   * - ``crossing_fast_rc_high``
+     - ff
+     - 1.62 V
+     - 70 C
+     - high
+     - The largest code voltage, load step and charge of all, with pair B at its least drain room.
+
+The first corner has the same settings as slow_cold. The first record is below, from the schematic netlists
+in the run ``make crossings``, with the design before the amplifier is re-sized. The target takes 9.9 minutes on two cores (19 CPU minutes),
+of which the four ``row`` runs take 1.9 to 2.8 minutes each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit
+     - slow_cold crossing
+     - fast_hot crossing
+     - slow, passives low
+     - fast, passives high
+   * - Near-to-far error (``row``)
+     - at most 0.5%
+     - 0.032%
+     - 0.171%
+     - 0.032%
+     - 0.124%
+   * - Far full-scale charge (``row``)
+     - 3.2 to 7.8 fC
+     - 6.696 fC
+     - 3.640 fC
+     - 3.400 fC
+     - 7.173 fC
+   * - Code voltage at code 255 (``dac``)
+     - no row
+     - 325.6 mV
+     - 263.1 mV
+     - 245.5 mV
+     - 349.1 mV
+   * - Code error (``dac``)
+     - at most 1 LSB
+     - 0.003 LSB
+     - 0.002 LSB
+     - 0.003 LSB
+     - 0.002 LSB
+   * - Pedestal (``dac``)
+     - 9.5 to 10.5 units
+     - 10.00
+     - 10.00
+     - 10.00
+     - 10.00
+   * - Unit-cell spread, worst of 3 samples (``unary``)
+     - at most 1.5%
+     - 0.83%
+     - 0.75%
+     - 0.83%
+     - 0.75%
+   * - Decoder errors in .op, .dc and .tran (``decoder``)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Pass source movement for 10 mV of ground sense (``pixel``)
+     - 9.8 to 10.2 mV
+     - 10.02 mV
+     - 9.94 mV
+     - 10.02 mV
+     - 9.94 mV
+   * - Phase margin (``loop``)
+     - at least 55 deg
+     - 73.4 deg
+     - 62.1 deg
+     - 62.8 deg
+     - 71.8 deg
+   * - Injection-node noise (``noise``)
+     - at most 400 uVrms
+     - 253.8 uVrms
+     - 258.5 uVrms
+     - FAILED
+     - 285.2 uVrms
+   * - Masked-pixel charge, run at 70 C (``mask``)
+     - at most 0.25 LSB
+     - 6.3e-7 LSB
+     - 2.0e-8 LSB
+     - 1.3e-6 LSB
+     - 4.3e-8 LSB
+   * - Pixel power at code 0 (``power``)
+     - 10 uW at typical only
+     - 6.26 uW
+     - 6.05 uW
+     - 6.27 uW
+     - 6.05 uW
+   * - Least pixel margin beyond saturation (``headroom``)
+     - no row
+     - 76 mV (load mirror)
+     - 53 mV (pair B)
+     - FAILED
+     - 53 mV (pair B)
+   * - Steering device margin (``headroom``)
+     - 50 mV budget
+     - 227 mV
+     - 254 mV
+     - FAILED
+     - 108 mV
+   * - Unit-cell output switch margin (``dac``)
+     - no row
+     - 313 mV
+     - 72 mV
+     - 391 mV
+     - -9 mV
+
+No row is missed at a crossing where the specification sets it. ``signoff sim`` also prints a verdict for the
+typical-only rows (the full-scale charge of 4.9 to 5.4 fC and the pixel power), and the table marks those as
+not judged. The record still has three findings:
+
+- The ``headroom`` run at ``crossing_slow_rc_low`` stops with ``Error:`` before printing any margin. The
+  bench drives its code line with 132.5 uA into one unit, which gives 249.8 mV with the poly low and cold,
+  and its check stops below 250 mV. The ``dac`` bench gives 245.5 mV at the same corner, so the check also
+  rejects the true code voltage there. The bench's check must allow the kit's low resistor corner.
+- The ``noise`` run at ``crossing_slow_rc_low`` stops with ``Error:``: the parked noise is 52.9 uVrms, under
+  the bench's thermal floor of 54.9 uVrms (40 kOhm over the full 5 MHz at 273 K). The load string is about
+  41.6 kOhm there, and at every crossing the parked noise is 94 to 96% of the string's full-band thermal
+  noise, which fits the injection node's own pole cutting off part of the band. The floor is too close to
+  the low resistor corner. The total printed before the error, 229.9 uVrms, is the lowest of all corners.
+- The unit cell's output switch leaves saturation by 9 mV at ``crossing_fast_rc_high``. Its gate is at
+  ground when on, so its source sits one low-threshold gate-source voltage above ground, least at ff and 70 C, while its
+  drain is the code node at its highest, 349.1 mV. The cascode below keeps 486 mV, so the cell still sets
+  its current. Its output resistance halves to 58 GOhm and the code error stays at 0.002 LSB. The sign-off
+  corners do not show it: fast_hot keeps 114 mV, with its resistors low and 1.98 V on the n-well raising
+  the switch's threshold.
+
+The thinnest margins that hold are pair B of the far pixel at 53 mV and its load mirror at 61 mV at both
+ff crossings, and the steering device at 108 mV at ``crossing_fast_rc_high``.
