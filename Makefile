@@ -59,7 +59,7 @@ signoff: netlists
 
 # Short benches at the crossings of the ranges, outside CI
 crossings: netlists
-	$(PYTHON) scripts/run_crossings.py $(CROSSINGS) $(CROSSING_BENCHES)
+	bash scripts/crossings.sh $(CROSSINGS) $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build

@@ -179,11 +179,11 @@ The sign-off judges every row at tt, slow_cold and fast_hot. Before the corners 
 the short bench of each block at the crossings that the specification's ranges allow, outside CI, with
 ``make crossings``. The target runs ``signoff sim crossings/crossings.toml BENCH --corner C`` for the
 ``dac``, ``unary``, ``decoder``, ``pixel`` (no mismatch samples), ``loop``, ``headroom``, ``mask``, ``power``,
-``noise`` and ``row`` benches at the four corners below, two runs at a time. It keeps every run under
-``build/crossings/runs`` and ends with one table of every figure and row verdict in
-``build/crossings/table.txt``. A run that stops with ``Error:`` is marked FAILED and makes the target exit
-non-zero, while a missed row is only reported. The configuration includes the sign-off's own, so every row
-and bench comes with it, and the target runs only the corners that it adds.
+``noise`` and ``row`` benches at the four corners below, two benches at a time. It keeps each run's output
+and the sign-off's own tables under ``build/crossings`` and prints them at the end. A run that stops with
+``Error:`` or does not complete is named as failed and makes the target exit non-zero, while a missed row is
+printed by the sign-off as missed. The configuration includes the sign-off's own, so every row and bench
+comes with it, and the target runs only the corners that it adds.
 
 .. list-table::
    :header-rows: 1
