@@ -18,16 +18,11 @@ vmask mask 0 0
 vinject inject_drive 0 0
 rinject inject_drive inject 1k
 
-* Wire the pixel from its leaves to reach pair A's src input
-* The pixel level's wiring and wire loads are repeated here with the loop opened at the DDA's src pin.
-* A 0 V series source injects the test signal; the pin is a MOS gate, so its impedance dwarfs the source node's.
-xdda pixel_vdd pixel_ground vbamp code dda_src pixel_ground 0 gate dda
-xpass d gate src pixel_ground pass_stage
-xpulser pixel_vdd pixel_ground inject mask d inj q pulser
-cgate gate pixel_ground 2f
-csrc src pixel_ground 3f
-cd d pixel_ground 2f
-cinj inj pixel_ground 3f
+* Open the pixel at pair A's src input
+* The bench's copy of the pixel brings out its src net and the amplifier input split off it as two more
+* ports. A 0 V series source injects the test signal; the input is a MOS gate, so its impedance dwarfs the
+* source node's.
+xpixel pixel_vdd pixel_ground pixel_ground code 0 vbamp inject mask q src dda_src pixel_open
 vtest dda_src src dc 0 ac 1
 
 vammeter q amp_in 0
@@ -60,7 +55,7 @@ foreach far 0 1
       alter vinject dc = $level
       op
       let code_mv = v(code)*1000
-      let inj_dc = v(inj)
+      let inj_dc = v(xpixel.inj)
       set code_value = "$&code_mv"
       set inj_value = "$&inj_dc"
       ac dec 40 100 1g
