@@ -66,6 +66,8 @@ def bench_body(path):
 
 
 def write_deck(folder, name, title, body):
+    # The sign-off's netlist comes first, so its cells (a drawn pixel among them) win over the copies that
+    # the bench parts include, which ngspice ignores with a warning.
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     deck = folder / f"{name}.sp"

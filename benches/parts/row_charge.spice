@@ -9,7 +9,8 @@ echo "far_supply_drop_mv = $&far_supply_drop_mv"
 echo "kit_devices = $&kit_devices"
 
 * inject once and integrate the charge leaving each q
-option noinit
+* KLU takes about a third less time than SPARSE on this deck, which ngspice runs unless told.
+option noinit klu
 save v(charge_near) v(charge_far)
 tran 0.5n 1.3u 0 2n
 let near_start = 0
