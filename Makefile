@@ -9,7 +9,7 @@ CORNER ?= tt
 GENERATED := cells/code_decoder.spice cells/dac_array.spice \
 	benches/parts/row_netlist.spice benches/parts/row_uncompensated_netlist.spice
 
-.PHONY: setup netlists decoder dac-array row-netlists check-generated test row logic-test flow model-plots signoff clean
+.PHONY: setup netlists decoder dac-array row-netlists check-generated test row logic-test flow model-plots signoff layout layout-picture clean
 
 # Python tools for scripts and tests
 $(VENV)/.done: requirements.txt
@@ -54,6 +54,19 @@ model-plots: setup
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# Pixel core layout, drawn by Magic in its own folder
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/pixel.mag build/layout/pixel.gds build/layout/pixel.ext
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pixel.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@ls build/layout/pixel.mag build/layout/pixel.gds build/layout/pixel.ext
+
+layout-picture: layout
+	klayout -zz -r layout/picture.py -rd gds=build/layout/pixel.gds -rd png=doc/pixel_layout.png \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp </dev/null
 
 clean:
 	rm -rf build

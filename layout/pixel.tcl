@@ -1,0 +1,525 @@
+# Pixel core layout
+
+# Amplifier sizes: total width, length and fingers of each device (um)
+set amp {
+  tail    {w 2.5  l 10 nf 1}
+  casb    {w 8    l 2  nf 2}
+  pair    {w 16   l 5  nf 2}
+  top     {w 0.5  l 16 nf 1}
+  fbsrc   {w 0.5  l 8  nf 1}
+  fbias   {w 0.5  l 4  nf 1}
+  fold    {w 6    l 2  nf 1}
+  load    {w 6    l 12 nf 1}
+  drive   {w 4    l 4  nf 1}
+  source  {w 1    l 4  nf 1}
+  comp    {w 28   l 28}
+  zero    {w 0.35 l 100 segments 27}
+}
+
+# Grid and pitches
+set track 0.42
+set spine_pitch 0.7
+set head 2.16
+
+proc um {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+  box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+  paint $layer
+}
+
+proc via1 {x y} {
+  rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+  rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+  rect metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+}
+
+proc via2 {x y} {
+  rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+  rect metal2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
+  rect metal3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+}
+
+proc via3 {x y} {
+  rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+  rect metal3 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
+  rect metal4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+
+# Width of each kind of row item
+proc item_width {item} {
+  switch [lindex $item 0] {
+    mos {
+      lassign $item kind fet w l strips gates
+      set n [llength $gates]
+      return [expr {($n + 1) * 0.29 + $n * $l}]
+    }
+    tap { return 0.29 }
+    gap { return [lindex $item 1] }
+    res { return [expr {[llength [lindex $item 1]] * ([lindex $item 3] + 0.48) - 0.48}] }
+  }
+}
+
+proc item_height {item} {
+  switch [lindex $item 0] {
+    mos { return [lindex $item 2] }
+    tap { return [lindex $item 3] }
+    res { return [expr {2 * $::head + [lindex $item 4] - 0.16 + 1.4}] }
+    default { return 0 }
+  }
+}
+
+# Draw one island of fingers with shared diffusion; gate contacts below
+proc draw_mos {x0 y0 fet w l strips gates} {
+  set diff [expr {[string match n* $fet] ? "ndiff" : "pdiff"}]
+  set cont [expr {[string match n* $fet] ? "ndiffc" : "pdiffc"}]
+  set n [llength $gates]
+  set pitch [expr {0.29 + $l}]
+  # P+ diffusion needs its gate contacts further off
+  set c [expr {[string match n* $fet] ? 0.19 : 0.24}]
+  rect $diff $x0 $y0 [expr {$x0 + [item_width [list mos $fet $w $l $strips $gates]]}] [expr {$y0 + $w}]
+  set pins {}
+  for {set k 0} {$k <= $n} {incr k} {
+    set xs [expr {$x0 + $k * $pitch}]
+    rect $cont [expr {$xs+0.06}] [expr {$y0+0.06}] [expr {$xs+0.23}] [expr {$y0+$w-0.06}]
+    rect locali [expr {$xs+0.06}] [expr {$y0-0.02}] [expr {$xs+0.23}] [expr {$y0+$w+0.02}]
+    rect viali [expr {$xs+0.06}] [expr {$y0+0.06}] [expr {$xs+0.23}] [expr {$y0+$w-0.06}]
+    rect metal1 [expr {$xs+0.03}] $y0 [expr {$xs+0.26}] [expr {$y0+$w}]
+    lappend pins [list [lindex $strips $k] [expr {$xs+0.145}] $y0 [expr {$y0+$w}] up]
+  }
+  for {set k 0} {$k < $n} {incr k} {
+    set xg [expr {$x0 + 0.29 + $k * $pitch}]
+    set xc [expr {$xg + $l / 2.0}]
+    set half [expr {max($l, 0.33) / 2.0}]
+    set inner [expr {$half - 0.08}]
+    rect $fet $xg $y0 [expr {$xg+$l}] [expr {$y0+$w}]
+    rect poly $xg [expr {$y0+$w}] [expr {$xg+$l}] [expr {$y0+$w+0.13}]
+    rect poly $xg [expr {$y0-$c+0.08}] [expr {$xg+$l}] $y0
+    rect poly [expr {$xc-$half}] [expr {$y0-$c-0.25}] [expr {$xc+$half}] [expr {$y0-$c+0.08}]
+    rect locali [expr {$xc-$half}] [expr {$y0-$c-0.17}] [expr {$xc+$half}] [expr {$y0-$c}]
+    rect polycont [expr {$xc-$inner}] [expr {$y0-$c-0.17}] [expr {$xc+$inner}] [expr {$y0-$c}]
+    rect viali [expr {$xc-$inner}] [expr {$y0-$c-0.17}] [expr {$xc+$inner}] [expr {$y0-$c}]
+    rect metal1 [expr {$xc-$inner-0.06}] [expr {$y0-$c-0.2}] [expr {$xc+$inner+0.06}] [expr {$y0-$c+0.03}]
+    lappend pins [list [lindex $gates $k] $xc [expr {$y0-$c-0.2}] [expr {$y0-$c+0.03}] down]
+  }
+  return $pins
+}
+
+# Draw a body tap strip, N+ in a well or P+ on the substrate
+proc draw_tap {x0 y0 type net h} {
+  set diff [expr {$type eq "ntap" ? "nsubdiff" : "psubdiff"}]
+  set cont [expr {$type eq "ntap" ? "nsubdiffcont" : "psubdiffcont"}]
+  rect $diff $x0 $y0 [expr {$x0+0.29}] [expr {$y0+$h}]
+  rect $cont [expr {$x0+0.06}] [expr {$y0+0.12}] [expr {$x0+0.23}] [expr {$y0+$h-0.12}]
+  rect locali [expr {$x0+0.06}] [expr {$y0+0.04}] [expr {$x0+0.23}] [expr {$y0+$h-0.04}]
+  rect viali [expr {$x0+0.06}] [expr {$y0+0.12}] [expr {$x0+0.23}] [expr {$y0+$h-0.12}]
+  rect metal1 [expr {$x0+0.03}] [expr {$y0+0.06}] [expr {$x0+0.26}] [expr {$y0+$h-0.06}]
+  return [list [list $net [expr {$x0+0.145}] [expr {$y0+0.06}] [expr {$y0+$h-0.06}] up]]
+}
+
+# Draw one resistor segment of width w and drawn length l; x0 and y0 at its lower left
+proc draw_segment {x0 y0 w l} {
+  set x1 [expr {$x0 + $w}]
+  set top [expr {$y0 + $::head + $l - 0.16}]
+  rect xpolycontact $x0 $y0 $x1 [expr {$y0 + $::head}]
+  rect ppolyres $x0 [expr {$y0 + $::head}] $x1 $top
+  rect xpolycontact $x0 $top $x1 [expr {$top + $::head}]
+  foreach yb [list $y0 $top] {
+    rect viali [expr {$x0+0.08}] [expr {$yb+0.085}] [expr {$x1-0.08}] [expr {$yb+2.075}]
+    rect metal1 [expr {$x0+0.05}] [expr {$yb+0.025}] [expr {$x1-0.05}] [expr {$yb+2.135}]
+  }
+}
+
+# Draw a resistor array and wire each string in series
+# order names the string of each segment, left to right; strings gives each one's end nets and link layer.
+# A string's links alternate between the top and bottom heads. Links on metal1 run just beyond the heads
+# and links on metal2 run over them, so two interleaved strings never cross.
+proc draw_res {x0 y0 order strings w l} {
+  set ybot [expr {$y0 + 0.7}]
+  set ytop [expr {$ybot + $::head + $l - 0.16}]
+  set pitch [expr {$w + 0.48}]
+  set pins {}
+  foreach {name spec} $strings {
+    lassign $spec first last layer
+    set xs {}
+    for {set k 0} {$k < [llength $order]} {incr k} {
+      if {[lindex $order $k] eq $name} { lappend xs [expr {$x0 + $k * $pitch + $w / 2.0}] }
+    }
+    foreach x $xs { draw_segment [expr {$x - $w / 2.0}] $ybot $w $l }
+    set n [llength $xs]
+    lappend pins [list $first [lindex $xs 0] [expr {$ybot + 0.2}] [expr {$ybot + 2.0}] up]
+    for {set k 0} {$k < $n - 1} {incr k} {
+      set xa [lindex $xs $k]
+      set xb [lindex $xs [expr {$k+1}]]
+      set at_top [expr {$k % 2 == 0}]
+      set yh [expr {$at_top ? $ytop + 1.08 : $ybot + 1.08}]
+      if {$layer eq "metal2"} {
+        via1 $xa $yh
+        via1 $xb $yh
+        rect metal2 $xa [expr {$yh-0.13}] $xb [expr {$yh+0.13}]
+      } else {
+        set yj [expr {$at_top ? $ytop + $::head + 0.3 : $ybot - 0.3}]
+        rect metal1 [expr {$xa-0.15}] $yh [expr {$xa+0.15}] $yj
+        rect metal1 [expr {$xb-0.15}] $yh [expr {$xb+0.15}] $yj
+        rect metal1 [expr {$xa-0.15}] [expr {$yj-0.15}] [expr {$xb+0.15}] [expr {$yj+0.15}]
+      }
+    }
+    if {$n % 2 == 1} {
+      lappend pins [list $last [lindex $xs end] [expr {$ytop + 0.2}] [expr {$ytop + 2.0}] up]
+    } else {
+      lappend pins [list $last [lindex $xs end] [expr {$ybot + 0.2}] [expr {$ybot + 2.0}] up]
+    }
+  }
+  return $pins
+}
+
+# Rows and their tracks
+# Each row places its items left to right. Nets leaving a strip or the top of a resistor run on metal2
+# tracks above the row, gates and the lower resistor ends on tracks below it.
+set tracks {}
+set spine_x [dict create]
+set well_top -100
+
+proc place_row {y x0 items} {
+  global tracks track spine_x well_top
+  set height 0
+  set slot_lo ""
+  foreach item $items {
+    set height [expr {max($height, [item_height $item])}]
+    if {[lindex $item 0] eq "res"} {
+      # Tracks over a resistor array run across the bodies, clear of the links over the heads
+      set lo [expr {0.7 + $::head + 0.3}]
+      set hi [expr {0.7 + $::head + [lindex $item 4] - 0.16 - 0.3}]
+      if {$slot_lo eq ""} { set slot_lo $lo; set slot_hi $hi }
+      set slot_lo [expr {max($slot_lo, $lo)}]
+      set slot_hi [expr {min($slot_hi, $hi)}]
+    }
+  }
+  if {$slot_lo eq ""} {
+    set slot_lo 0.3
+    set slot_hi [expr {$height - 0.3}]
+  }
+  set down {}
+  foreach item $items {
+    if {[lindex $item 0] eq "mos"} {
+      foreach net [lindex $item 5] { if {$net ni $down} { lappend down $net } }
+    }
+  }
+  set y0 [expr {$y + [llength $down] * $track + 0.55}]
+  set wells 0
+  foreach item $items {
+    if {[string match {mos p*} $item] || [string match {tap ntap*} $item]} { set wells 1 }
+  }
+  if {$wells} { set y0 [expr {max($y0, $well_top + 1.27 + 0.18)}] }
+  set x $x0
+  set pins {}
+  set well {}
+  foreach item $items {
+    set kind [lindex $item 0]
+    set width [item_width $item]
+    set body ""
+    switch $kind {
+      mos {
+        lassign $item kind fet w l strips gates body
+        set pins [concat $pins [draw_mos $x $y0 $fet $w $l $strips $gates]]
+        if {[string match n* $fet]} { set body "" }
+      }
+      tap {
+        lassign $item kind type net h
+        set pins [concat $pins [draw_tap $x $y0 $type $net $h]]
+        if {$type eq "ntap"} { set body $net }
+      }
+      res { set pins [concat $pins [draw_res $x $y0 {*}[lrange $item 1 end]]] }
+      gap { if {[llength $item] > 2} { dict set spine_x [lindex $item 2] [expr {$x + $width / 2.0}] } }
+    }
+    # Merge consecutive devices of one body into one well
+    if {$kind ne "gap"} {
+      if {$well ne "" && [lindex $well 0] ne $body} {
+        lassign $well wbody wx0 wx1 wh
+        rect nwell [expr {$wx0-0.18}] [expr {$y0-0.18}] [expr {$wx1+0.18}] [expr {$y0+$wh+0.18}]
+        set well {}
+      }
+      if {$body ne ""} {
+        set h [item_height $item]
+        if {$well eq ""} {
+          set well [list $body $x [expr {$x+$width}] $h]
+        } else {
+          lset well 2 [expr {$x+$width}]
+          lset well 3 [expr {max([lindex $well 3], $h)}]
+        }
+      }
+    }
+    set x [expr {$x + $width}]
+  }
+  if {$well ne ""} {
+    lassign $well wbody wx0 wx1 wh
+    rect nwell [expr {$wx0-0.18}] [expr {$y0-0.18}] [expr {$wx1+0.18}] [expr {$y0+$wh+0.18}]
+  }
+  set well_top [expr {$wells ? $y0 + $height + 0.18 : -100}]
+
+  # Give every net leaving the top of the devices a track across the row, then above it
+  set up {}
+  foreach pin $pins {
+    lassign $pin net px lo hi side
+    if {$side eq "up" && $net ni $up} { lappend up $net }
+  }
+  set slots [expr {int(($slot_hi - $slot_lo) / $track) + 1}]
+  set ytop $y0
+  foreach pin $pins {
+    lassign $pin net px lo hi side
+    if {$side eq "up"} {
+      set k [lsearch $up $net]
+      if {$k < $slots} {
+        set ty [expr {$y0 + $slot_lo + $k * $track}]
+      } else {
+        set ty [expr {$y0 + $height + 0.45 + ($k - $slots) * $track}]
+      }
+    } else {
+      set ty [expr {$y + ([llength $down] - 1 - [lsearch $down $net]) * $track + 0.25}]
+    }
+    if {$ty < $lo + 0.16} {
+      rect metal1 [expr {$px-0.13}] $ty [expr {$px+0.13}] [expr {$lo+0.1}]
+    } elseif {$ty > $hi - 0.16} {
+      rect metal1 [expr {$px-0.13}] [expr {$hi-0.1}] [expr {$px+0.13}] $ty
+    }
+    via1 $px $ty
+    lappend tracks [list $net $ty $px]
+    set ytop [expr {max($ytop, $ty + 0.3)}]
+  }
+  return [list [expr {max($ytop, $y0 + $height)}] $x $y0]
+}
+
+# Join each net's pins on one track per row, and its tracks by a metal3 spine
+proc route {} {
+  global tracks spine_x
+  set rows [dict create]
+  foreach t $tracks {
+    lassign $t net y x
+    dict lappend rows [list $net $y] $x
+  }
+  set spans [dict create]
+  dict for {key xs} $rows {
+    lassign $key net y
+    set lo [tcl::mathfunc::min {*}$xs]
+    set hi [tcl::mathfunc::max {*}$xs]
+    if {[dict exists $spine_x $net]} {
+      set sx [dict get $spine_x $net]
+      set lo [expr {min($lo, $sx)}]
+      set hi [expr {max($hi, $sx)}]
+      via2 $sx $y
+      dict lappend spans $net $y
+    }
+    rect metal2 [expr {$lo-0.16}] [expr {$y-0.14}] [expr {$hi+0.16}] [expr {$y+0.14}]
+  }
+  dict for {net ys} $spans {
+    set sx [dict get $spine_x $net]
+    set lo [tcl::mathfunc::min {*}$ys]
+    set hi [expr {max([tcl::mathfunc::max {*}$ys], $lo + 0.8)}]
+    rect metal3 [expr {$sx-0.19}] $lo [expr {$sx+0.19}] $hi
+  }
+  return $spans
+}
+
+# Finger patterns
+# A matched pair shares its source strip; its fingers run ABBA so the pair is common-centroid.
+proc pair_strips {pattern drain_a drain_b source} {
+  set strips [list [expr {[lindex $pattern 0] eq "a" ? $drain_a : $drain_b}]]
+  for {set k 0} {$k < [llength $pattern]} {incr k} {
+    if {$k % 2 == 0} {
+      lappend strips $source
+    } else {
+      lappend strips [expr {[lindex $pattern $k] eq "a" ? $drain_a : $drain_b}]
+    }
+  }
+  return $strips
+}
+
+proc pair_gates {pattern gate_a gate_b} {
+  set gates {}
+  foreach f $pattern { lappend gates [expr {$f eq "a" ? $gate_a : $gate_b}] }
+  return $gates
+}
+
+proc abba {nf} {
+  set pattern {}
+  for {set k 0} {$k < $nf} {incr k} { lappend pattern {*}[expr {$k % 2 == 0 ? {a b} : {b a}}] }
+  return $pattern
+}
+
+proc fingers {nf drain source} {
+  set strips {}
+  for {set k 0} {$k <= $nf} {incr k} { lappend strips [expr {$k % 2 == 0 ? $drain : $source}] }
+  return $strips
+}
+
+proc size {name key} { return [dict get $::amp $name $key] }
+proc finger_w {name} { return [expr {[size $name w] / double([size $name nf])}] }
+
+# Start a fresh cell
+file delete -force pixel.mag
+load pixel -silent
+catch {cellname delete "(UNNAMED)"}
+units microns
+snap internal
+
+# Spines on the left, clear of the compensation capacitor
+set channel {vdd ground vbamp code gsense sense inject inject_n mask taila tailb tailb_cas fold1 fold2 diode foldbias stage1 steer steer_n src gate zero}
+set k 0
+foreach net $channel {
+  dict set spine_x $net [expr {0.5 + $k * $spine_pitch}]
+  incr k
+}
+set x0 0.3
+
+# Load and dummy strings, interleaved
+set order {}
+for {set k 0} {$k < 22} {incr k} { lappend order load dummy }
+lassign [place_row 0 $x0 [list \
+  [list tap ptap ground 2] {gap 0.6} \
+  [list res $order {load {vdd inj metal1} dummy {vdd dummy metal2}} 0.69 3.68] {gap 0.6} \
+  [list tap ptap ground 2] \
+]] y row_end
+
+set cell_right $row_end
+
+# Steering pair, pass device, degeneration and the compensation zero
+set degeneration [lrepeat 13 unit]
+set zero [lrepeat [size zero segments] zero]
+set zero_l [um [expr {[size zero l] / double([size zero segments])}]]
+lassign [place_row $y $x0 [list \
+  [list tap ptap ground 2] {gap 0.4} \
+  [list mos nmos 2 0.5 {dummy d inj} {steer_n steer} ground] {gap 0.4} \
+  [list mos nmoslvt 4 1 {d src} {gate} ground] {gap 0.4} \
+  [list tap ptap ground 2] {gap 0.6} \
+  [list res $degeneration {unit {src ground metal1}} 0.69 3.68] {gap 0.8} \
+  [list res $zero {zero {zero stage1 metal1}} [size zero w] $zero_l] {gap 0.6} \
+  [list tap ptap ground 2] \
+]] y row_end
+
+# Folding, load mirror and second stage
+lassign [place_row $y $x0 [list \
+  [list tap ptap ground 2] {gap 0.4} \
+  [list mos nmoslvt [size fbias w] [size fbias l] {foldbias ground} {foldbias} ground] {gap 0.4} \
+  [list mos nmoslvt [size fold w] [size fold l] {diode fold1} {foldbias} ground] {gap 0.4} \
+  [list mos nmoslvt [size fold w] [size fold l] {fold2 stage1} {foldbias} ground] {gap 0.4} \
+  [list tap ptap ground 2] {gap 0.4} \
+  [list mos nmoslvt [size load w] [size load l] {fold1 ground fold2} {diode diode} ground] {gap 0.4} \
+  [list tap ptap ground 2] {gap 0.4} \
+  [list mos nmoslvt [size drive w] [size drive l] {gate ground} {stage1} ground] {gap 0.4} \
+  [list tap ptap ground 2] \
+]] y
+
+# Input pairs, each common-centroid in its own well
+set pattern [abba [size pair nf]]
+set pair_w [finger_w pair]
+lassign [place_row $y $x0 [list \
+  [list tap ntap taila $pair_w] {gap 0.3} \
+  [list mos pmoslvt $pair_w [size pair l] [pair_strips $pattern fold2 fold1 taila] [pair_gates $pattern code src] taila] {gap 0.3} \
+  [list tap ntap taila $pair_w] {gap 1.7} \
+  [list tap ntap tailb $pair_w] {gap 0.3} \
+  [list mos pmoslvt $pair_w [size pair l] [pair_strips $pattern fold2 fold1 tailb] [pair_gates $pattern gsense sense] tailb] {gap 0.3} \
+  [list tap ntap tailb $pair_w] \
+]] y
+
+# Tail mirrors side by side, the vbamp sources, and tail B's cascode
+set casb_w [finger_w casb]
+lassign [place_row $y $x0 [list \
+  [list tap ntap vdd 1] {gap 0.3} \
+  [list mos pmoslvt [size tail w] [size tail l] {taila vdd tailb_cas} {vbamp vbamp} vdd] {gap 0.3} \
+  [list mos pmoslvt [size fbsrc w] [size fbsrc l] {vdd foldbias} {vbamp} vdd] {gap 0.3} \
+  [list mos pmoslvt [size source w] [size source l] {vdd gate} {vbamp} vdd] {gap 0.3} \
+  [list tap ntap vdd 1] {gap 1.7} \
+  [list tap ntap tailb_cas $casb_w] {gap 0.3} \
+  [list mos pmoslvt $casb_w [size casb l] [fingers [size casb nf] tailb_cas tailb] [lrepeat [size casb nf] code] tailb_cas] {gap 0.3} \
+  [list tap ntap tailb_cas $casb_w] \
+]] y
+
+# Folding cascode feeds and the steering logic, far from q
+lassign [place_row $y $x0 [list \
+  [list tap ntap vdd 0.84] {gap 0.3} \
+  [list mos pmoslvt [size top w] [size top l] {diode vdd} {vbamp} vdd] {gap 0.3} \
+  [list tap ntap vdd 0.84] {gap 0.3} \
+  [list mos pmoslvt [size top w] [size top l] {vdd stage1} {vbamp} vdd] {gap 0.3} \
+  [list tap ntap vdd 0.84] {gap 0.3} \
+  [list mos pmos 0.84 0.15 {inject_n vdd} {inject} vdd] {gap 0.3} \
+  [list mos pmos 1.68 0.15 {vdd norp} {inject_n} vdd] {gap 0.3} \
+  [list mos pmos 1.68 0.15 {norp steer} {mask} vdd] {gap 0.3} \
+  [list mos pmos 0.84 0.15 {vdd steer_n} {steer} vdd] {gap 0.3} \
+  [list tap ntap vdd 0.84] {gap 1.2} \
+  [list tap ptap ground 0.84] {gap 0.3} \
+  [list mos nmos 0.42 0.15 {inject_n ground} {inject} ground] {gap 0.3} \
+  [list mos nmos 0.42 0.15 {steer ground} {inject_n} ground] {gap 0.3} \
+  [list mos nmos 0.42 0.15 {ground steer} {mask} ground] {gap 0.3} \
+  [list mos nmos 0.42 0.15 {steer_n ground} {steer} ground] {gap 0.3} \
+  [list tap ptap ground 0.84] \
+]] y
+
+# Join the string ends on the right
+set right [expr {$row_end + 0.6}]
+dict set spine_x dummy $right
+dict set spine_x inj [expr {$right + $spine_pitch}]
+
+# Wire every net
+set spans [route]
+
+# Compensation capacitor over the amplifier, left edge clear of the spines
+set comp_w [size comp w]
+set comp_l [size comp l]
+set cx [expr {$cell_right - $comp_w - 0.4}]
+set cy [expr {$y - $comp_l - 0.4}]
+proc draw_mim {x y w l} {
+  rect metal3 $x $y [expr {$x + $w + 0.4}] [expr {$y + $l + 0.4}]
+  rect mimcap [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 0.2 + $w}] [expr {$y + 0.2 + $l}]
+  rect mimcapcontact [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + $w}] [expr {$y + $l}]
+  rect metal4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $w + 0.005}] [expr {$y + $l + 0.005}]
+}
+draw_mim $cx $cy $comp_w $comp_l
+
+# Tie its bottom plate to zero on metal3 and its top plate to the amplifier output on metal4
+set zx [dict get $spine_x zero]
+set gx [dict get $spine_x gate]
+set ys [dict get $spans zero]
+set strap [expr {$cy + 1.0}]
+rect metal3 [expr {$zx - 0.19}] [tcl::mathfunc::min {*}$ys $strap] [expr {$zx + 0.19}] [expr {$strap + 0.3}]
+rect metal3 $zx $strap $cx [expr {$strap + 0.3}]
+set ys [dict get $spans gate]
+set strap [expr {$cy + 3.0}]
+rect metal3 [expr {$gx - 0.19}] [tcl::mathfunc::min {*}$ys $strap] [expr {$gx + 0.19}] [tcl::mathfunc::max {*}$ys $strap]
+via3 $gx $strap
+rect metal4 $gx [expr {$strap - 0.2}] [expr {$cx + 1.0}] [expr {$strap + 0.2}]
+
+# Injection capacitor at the lower right, its top plate on inj
+set ix [expr {[dict get $spine_x inj] + 1.4}]
+set iy [lindex [dict get $spans inj] 0]
+draw_mim $ix [expr {$iy - 1.2}] 2.09 2.09
+set jx [dict get $spine_x inj]
+via3 $jx $iy
+rect metal4 $jx [expr {$iy - 0.2}] [expr {$ix + 1.0}] [expr {$iy + 0.2}]
+
+# Label the ports and the nets that benches probe
+set index 1
+foreach net {vdd ground gsense code sense vbamp inject mask} {
+  set sx [dict get $spine_x $net]
+  set sy [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] + 0.2}]
+  box values [um $sx] [um $sy] [um $sx] [um $sy]
+  label $net c metal3
+  port make $index
+  incr index
+}
+box values [um [expr {$ix + 0.1}]] [um [expr {$iy - 1.0}]] [um [expr {$ix + 0.1}]] [um [expr {$iy - 1.0}]]
+label q c metal3
+port make $index
+foreach t $tracks {
+  lassign $t net ty tx
+  if {$net in {src gate d inj} && ![info exists labelled($net)]} {
+    box values [um $tx] [um $ty] [um $tx] [um $ty]
+    label $net c metal2
+    set labelled($net) 1
+  }
+}
+
+# Write the views
+writeall force
+gds write pixel.gds
+extract all
+quit -noprompt
