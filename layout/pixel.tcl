@@ -4,22 +4,23 @@
 set amp {
   tail    {w 2.5  l 10 nf 1}
   casb    {w 8    l 2  nf 2}
-  pair    {w 16   l 5  nf 2}
+  pair    {w 20   l 4  nf 2}
   top     {w 0.5  l 16 nf 1}
   fbsrc   {w 0.5  l 8  nf 1}
   fbias   {w 0.5  l 4  nf 1}
   fold    {w 6    l 2  nf 1}
-  load    {w 6    l 12 nf 1}
+  load    {w 7    l 12 nf 1}
   drive   {w 4    l 4  nf 1}
   source  {w 1    l 4  nf 1}
   comp    {w 28   l 28}
-  zero    {w 0.35 l 100 segments 27}
+  zero    {w 0.35 l 40 segments 11}
 }
 
 # Grid and pitches
 set track 0.42
 set spine_pitch 0.7
 set head 2.16
+set margin 0.45
 
 proc um {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 
@@ -64,7 +65,7 @@ proc item_height {item} {
   switch [lindex $item 0] {
     mos { return [lindex $item 2] }
     tap { return [lindex $item 3] }
-    res { return [expr {2 * $::head + [lindex $item 4] - 0.16 + 1.4}] }
+    res { return [expr {2 * $::head + [lindex $item 4] - 0.16 + 2 * $::margin}] }
     default { return 0 }
   }
 }
@@ -135,7 +136,7 @@ proc draw_segment {x0 y0 w l} {
 # A string's links alternate between the top and bottom heads. Links on metal1 run just beyond the heads
 # and links on metal2 run over them, so two interleaved strings never cross.
 proc draw_res {x0 y0 order strings w l} {
-  set ybot [expr {$y0 + 0.7}]
+  set ybot [expr {$y0 + $::margin}]
   set ytop [expr {$ybot + $::head + $l - 0.16}]
   set pitch [expr {$w + 0.48}]
   set pins {}
@@ -147,7 +148,7 @@ proc draw_res {x0 y0 order strings w l} {
     }
     foreach x $xs { draw_segment [expr {$x - $w / 2.0}] $ybot $w $l }
     set n [llength $xs]
-    lappend pins [list $first [lindex $xs 0] [expr {$ybot + 0.2}] [expr {$ybot + 2.0}] up]
+    lappend pins [list $first [lindex $xs 0] [expr {$ybot + 0.2}] [expr {$ybot + 2.0}] up res]
     for {set k 0} {$k < $n - 1} {incr k} {
       set xa [lindex $xs $k]
       set xb [lindex $xs [expr {$k+1}]]
@@ -158,16 +159,16 @@ proc draw_res {x0 y0 order strings w l} {
         via1 $xb $yh
         rect metal2 $xa [expr {$yh-0.13}] $xb [expr {$yh+0.13}]
       } else {
-        set yj [expr {$at_top ? $ytop + $::head + 0.3 : $ybot - 0.3}]
+        set yj [expr {$at_top ? $ytop + $::head + 0.27 : $ybot - 0.27}]
         rect metal1 [expr {$xa-0.15}] $yh [expr {$xa+0.15}] $yj
         rect metal1 [expr {$xb-0.15}] $yh [expr {$xb+0.15}] $yj
         rect metal1 [expr {$xa-0.15}] [expr {$yj-0.15}] [expr {$xb+0.15}] [expr {$yj+0.15}]
       }
     }
     if {$n % 2 == 1} {
-      lappend pins [list $last [lindex $xs end] [expr {$ytop + 0.2}] [expr {$ytop + 2.0}] up]
+      lappend pins [list $last [lindex $xs end] [expr {$ytop + 0.2}] [expr {$ytop + 2.0}] up res]
     } else {
-      lappend pins [list $last [lindex $xs end] [expr {$ybot + 0.2}] [expr {$ybot + 2.0}] up]
+      lappend pins [list $last [lindex $xs end] [expr {$ybot + 0.2}] [expr {$ybot + 2.0}] up res]
     }
   }
   return $pins
@@ -178,26 +179,23 @@ proc draw_res {x0 y0 order strings w l} {
 # tracks above the row, gates and the lower resistor ends on tracks below it.
 set tracks {}
 set spine_x [dict create]
-set well_top -100
+set wells {}
 
 proc place_row {y x0 items} {
-  global tracks track spine_x well_top
+  global tracks track spine_x wells
   set height 0
-  set slot_lo ""
+  set body_lo 0
+  set body_hi 100
+  set busy {}
   foreach item $items {
     set height [expr {max($height, [item_height $item])}]
     if {[lindex $item 0] eq "res"} {
-      # Tracks over a resistor array run across the bodies, clear of the links over the heads
-      set lo [expr {0.7 + $::head + 0.3}]
-      set hi [expr {0.7 + $::head + [lindex $item 4] - 0.16 - 0.3}]
-      if {$slot_lo eq ""} { set slot_lo $lo; set slot_hi $hi }
-      set slot_lo [expr {max($slot_lo, $lo)}]
-      set slot_hi [expr {min($slot_hi, $hi)}]
+      # Keep resistor nets over the bodies, and every track clear of metal2 links over the heads
+      set top [expr {$::margin + $::head + [lindex $item 4] - 0.16}]
+      set body_lo [expr {max($body_lo, $::margin + $::head + 0.3)}]
+      set body_hi [expr {min($body_hi, $top - 0.3)}]
+      if {[string match *metal2* [lindex $item 2]]} { lappend busy [expr {$::margin + 1.08}] [expr {$top + 1.08}] }
     }
-  }
-  if {$slot_lo eq ""} {
-    set slot_lo 0.3
-    set slot_hi [expr {$height - 0.3}]
   }
   set down {}
   foreach item $items {
@@ -205,75 +203,133 @@ proc place_row {y x0 items} {
       foreach net [lindex $item 5] { if {$net ni $down} { lappend down $net } }
     }
   }
-  set y0 [expr {$y + [llength $down] * $track + 0.55}]
-  set wells 0
-  foreach item $items {
-    if {[string match {mos p*} $item] || [string match {tap ntap*} $item]} { set wells 1 }
-  }
-  if {$wells} { set y0 [expr {max($y0, $well_top + 1.27 + 0.18)}] }
+  # Group consecutive devices of one body into one well
+  set groups {}
+  set group {}
   set x $x0
-  set pins {}
-  set well {}
   foreach item $items {
     set kind [lindex $item 0]
     set width [item_width $item]
     set body ""
-    switch $kind {
-      mos {
-        lassign $item kind fet w l strips gates body
-        set pins [concat $pins [draw_mos $x $y0 $fet $w $l $strips $gates]]
-        if {[string match n* $fet]} { set body "" }
-      }
-      tap {
-        lassign $item kind type net h
-        set pins [concat $pins [draw_tap $x $y0 $type $net $h]]
-        if {$type eq "ntap"} { set body $net }
-      }
-      res { set pins [concat $pins [draw_res $x $y0 {*}[lrange $item 1 end]]] }
-      gap { if {[llength $item] > 2} { dict set spine_x [lindex $item 2] [expr {$x + $width / 2.0}] } }
-    }
-    # Merge consecutive devices of one body into one well
+    if {$kind eq "mos" && [string match p* [lindex $item 1]]} { set body [lindex $item 6] }
+    if {$kind eq "tap" && [lindex $item 1] eq "ntap"} { set body [lindex $item 2] }
     if {$kind ne "gap"} {
-      if {$well ne "" && [lindex $well 0] ne $body} {
-        lassign $well wbody wx0 wx1 wh
-        rect nwell [expr {$wx0-0.18}] [expr {$y0-0.18}] [expr {$wx1+0.18}] [expr {$y0+$wh+0.18}]
-        set well {}
+      if {$group ne "" && [lindex $group 0] ne $body} {
+        lappend groups $group
+        set group {}
       }
       if {$body ne ""} {
         set h [item_height $item]
-        if {$well eq ""} {
-          set well [list $body $x [expr {$x+$width}] $h]
+        if {$group eq ""} {
+          set group [list $body $x [expr {$x + $width}] $h]
         } else {
-          lset well 2 [expr {$x+$width}]
-          lset well 3 [expr {max([lindex $well 3], $h)}]
+          lset group 2 [expr {$x + $width}]
+          lset group 3 [expr {max([lindex $group 3], $h)}]
         }
       }
     }
     set x [expr {$x + $width}]
   }
-  if {$well ne ""} {
-    lassign $well wbody wx0 wx1 wh
-    rect nwell [expr {$wx0-0.18}] [expr {$y0-0.18}] [expr {$wx1+0.18}] [expr {$y0+$wh+0.18}]
-  }
-  set well_top [expr {$wells ? $y0 + $height + 0.18 : -100}]
+  if {$group ne ""} { lappend groups $group }
 
-  # Give every net leaving the top of the devices a track across the row, then above it
-  set up {}
-  foreach pin $pins {
-    lassign $pin net px lo hi side
-    if {$side eq "up" && $net ni $up} { lappend up $net }
+  # Keep wells of other nets in the row below 1.27 um away; join wells of the same net
+  set y0 [expr {$y + [llength $down] * $track + 0.45}]
+  foreach group $groups {
+    lassign $group body gx0 gx1
+    foreach old $wells {
+      lassign $old obody ox0 oy0 ox1 oy1
+      if {$gx1 + 0.18 + 1.27 > $ox0 && $gx0 - 0.18 - 1.27 < $ox1 && $obody ne $body} {
+        set y0 [expr {max($y0, $oy1 + 1.27 + 0.18)}]
+      }
+    }
   }
-  set slots [expr {int(($slot_hi - $slot_lo) / $track) + 1}]
+  set painted {}
+  foreach group $groups {
+    lassign $group body gx0 gx1 h
+    set wx0 [expr {$gx0 - 0.18}]
+    set wx1 [expr {$gx1 + 0.18}]
+    set wy0 [expr {$y0 - 0.18}]
+    set wy1 [expr {$y0 + $h + 0.18}]
+    rect nwell $wx0 $wy0 $wx1 $wy1
+    foreach old $wells {
+      lassign $old obody ox0 oy0 ox1 oy1
+      if {$obody eq $body && $wx1 > $ox0 && $wx0 < $ox1} {
+        rect nwell [expr {max($wx0, $ox0)}] $oy1 [expr {min($wx1, $ox1)}] $wy0
+      }
+    }
+    lappend painted [list $body $wx0 $wy0 $wx1 $wy1]
+  }
+  set wells $painted
+
+  set x $x0
+  set pins {}
+  foreach item $items {
+    set kind [lindex $item 0]
+    set width [item_width $item]
+    switch $kind {
+      mos {
+        lassign $item kind fet w l strips gates
+        set pins [concat $pins [draw_mos $x $y0 $fet $w $l $strips $gates]]
+      }
+      tap {
+        lassign $item kind type net h
+        set pins [concat $pins [draw_tap $x $y0 $type $net $h]]
+      }
+      res { set pins [concat $pins [draw_res $x $y0 {*}[lrange $item 1 end]]] }
+      gap {
+        set k 0
+        foreach net [lrange $item 2 end] {
+          dict set spine_x $net [expr {$x + 0.5 + $k * $::spine_pitch}]
+          incr k
+        }
+      }
+    }
+    set x [expr {$x + $width}]
+  }
+
+  # Give every net leaving the top of the devices a track across the row, or above it if the row is full
+  set slots {}
+  for {set ty 0.3} {$ty <= $height - 0.3} {set ty [expr {$ty + $track}]} {
+    set free 1
+    foreach yb $busy { if {abs($ty - $yb) < 0.42} { set free 0 } }
+    if {$free} { lappend slots $ty }
+  }
+  set restricted {}
+  set others {}
+  foreach pin $pins {
+    lassign $pin net px lo hi side kind
+    if {$side ne "up"} continue
+    if {$kind eq "res"} {
+      if {$net ni $restricted} { lappend restricted $net }
+    } elseif {$net ni $others} { lappend others $net }
+  }
+  set level [dict create]
+  foreach net $restricted {
+    foreach ty $slots {
+      if {$ty >= $body_lo && $ty <= $body_hi} {
+        dict set level $net $ty
+        set slots [lsearch -all -inline -not -exact $slots $ty]
+        break
+      }
+    }
+    if {![dict exists $level $net]} { error "no track over the resistors for $net" }
+  }
+  set above [expr {$height + 0.45}]
+  foreach net $others {
+    if {[dict exists $level $net]} continue
+    if {[llength $slots]} {
+      dict set level $net [lindex $slots 0]
+      set slots [lrange $slots 1 end]
+    } else {
+      dict set level $net $above
+      set above [expr {$above + $track}]
+    }
+  }
   set ytop $y0
   foreach pin $pins {
     lassign $pin net px lo hi side
     if {$side eq "up"} {
-      set k [lsearch $up $net]
-      if {$k < $slots} {
-        set ty [expr {$y0 + $slot_lo + $k * $track}]
-      } else {
-        set ty [expr {$y0 + $height + 0.45 + ($k - $slots) * $track}]
-      }
+      set ty [expr {$y0 + [dict get $level $net]}]
     } else {
       set ty [expr {$y + ([llength $down] - 1 - [lsearch $down $net]) * $track + 0.25}]
     }
@@ -286,6 +342,7 @@ proc place_row {y x0 items} {
     lappend tracks [list $net $ty $px]
     set ytop [expr {max($ytop, $ty + 0.3)}]
   }
+  puts "row at [format %.2f $y0]: [format %.2f $height] um high, [format %.2f [expr {$x - $x0}]] um wide"
   return [list [expr {max($ytop, $y0 + $height)}] $x $y0]
 }
 
@@ -363,7 +420,7 @@ units microns
 snap internal
 
 # Spines on the left, clear of the compensation capacitor
-set channel {vdd ground vbamp code gsense sense inject inject_n mask taila tailb tailb_cas fold1 fold2 diode foldbias stage1 steer steer_n src gate zero}
+set channel {vdd ground vbamp code gsense sense inject inject_n mask steer steer_n taila tailb tailb_cas fold1 fold2 diode foldbias stage1 src gate zero}
 set k 0
 foreach net $channel {
   dict set spine_x $net [expr {0.5 + $k * $spine_pitch}]
@@ -371,32 +428,41 @@ foreach net $channel {
 }
 set x0 0.3
 
-# Load and dummy strings, interleaved
+# Place the load and dummy strings, interleaved
 set order {}
 for {set k 0} {$k < 22} {incr k} { lappend order load dummy }
 lassign [place_row 0 $x0 [list \
-  [list tap ptap ground 2] {gap 0.6} \
-  [list res $order {load {vdd inj metal1} dummy {vdd dummy metal2}} 0.69 3.68] {gap 0.6} \
-  [list tap ptap ground 2] \
+  [list res $order {load {vdd inj metal1} dummy {vdd dummy metal2}} 0.69 3.68] \
 ]] y row_end
-
 set cell_right $row_end
 
-# Steering pair, pass device, degeneration and the compensation zero
+# Place the logic, degeneration, compensation zero, pass device and steering pair
+# The logic sits at the far end from q, since its inject edges must not reach q.
 set degeneration [lrepeat 13 unit]
 set zero [lrepeat [size zero segments] zero]
 set zero_l [um [expr {[size zero l] / double([size zero segments])}]]
 lassign [place_row $y $x0 [list \
-  [list tap ptap ground 2] {gap 0.4} \
-  [list mos nmos 2 0.5 {dummy d inj} {steer_n steer} ground] {gap 0.4} \
-  [list mos nmoslvt 4 1 {d src} {gate} ground] {gap 0.4} \
-  [list tap ptap ground 2] {gap 0.6} \
+  [list tap ntap vdd 1.68] {gap 0.3} \
+  [list mos pmos 0.84 0.15 {inject_n vdd} {inject} vdd] {gap 0.3} \
+  [list mos pmos 1.68 0.15 {vdd norp} {inject_n} vdd] {gap 0.3} \
+  [list mos pmos 1.68 0.15 {norp steer} {mask} vdd] {gap 0.3} \
+  [list mos pmos 0.84 0.15 {vdd steer_n} {steer} vdd] {gap 0.3} \
+  [list tap ntap vdd 1.68] {gap 1.2} \
+  [list tap ptap ground 1.68] {gap 0.3} \
+  [list mos nmos 0.42 0.15 {inject_n ground} {inject} ground] {gap 0.3} \
+  [list mos nmos 0.42 0.15 {steer ground} {inject_n} ground] {gap 0.3} \
+  [list mos nmos 0.42 0.15 {ground steer} {mask} ground] {gap 0.3} \
+  [list mos nmos 0.42 0.15 {steer_n ground} {steer} ground] {gap 0.3} \
+  [list tap ptap ground 1.68] {gap 0.6} \
   [list res $degeneration {unit {src ground metal1}} 0.69 3.68] {gap 0.8} \
   [list res $zero {zero {zero stage1 metal1}} [size zero w] $zero_l] {gap 0.6} \
-  [list tap ptap ground 2] \
+  [list tap ptap ground 2] {gap 0.4} \
+  [list mos nmoslvt 4 1 {src d} {gate} ground] {gap 0.4} \
+  [list mos nmos 2 0.5 {inj d dummy} {steer steer_n} ground] {gap 0.4} \
+  [list tap ptap ground 2] {gap 1.7 inj dummy} \
 ]] y row_end
 
-# Folding, load mirror and second stage
+# Place the folding devices, the load mirror and the second stage
 lassign [place_row $y $x0 [list \
   [list tap ptap ground 2] {gap 0.4} \
   [list mos nmoslvt [size fbias w] [size fbias l] {foldbias ground} {foldbias} ground] {gap 0.4} \
@@ -409,55 +475,39 @@ lassign [place_row $y $x0 [list \
   [list tap ptap ground 2] \
 ]] y
 
-# Input pairs, each common-centroid in its own well
+# Place both input pairs, each common-centroid in its own well, and tail B's cascode
 set pattern [abba [size pair nf]]
 set pair_w [finger_w pair]
+set casb_w [finger_w casb]
 lassign [place_row $y $x0 [list \
   [list tap ntap taila $pair_w] {gap 0.3} \
   [list mos pmoslvt $pair_w [size pair l] [pair_strips $pattern fold2 fold1 taila] [pair_gates $pattern code src] taila] {gap 0.3} \
   [list tap ntap taila $pair_w] {gap 1.7} \
   [list tap ntap tailb $pair_w] {gap 0.3} \
   [list mos pmoslvt $pair_w [size pair l] [pair_strips $pattern fold2 fold1 tailb] [pair_gates $pattern gsense sense] tailb] {gap 0.3} \
-  [list tap ntap tailb $pair_w] \
-]] y
-
-# Tail mirrors side by side, the vbamp sources, and tail B's cascode
-set casb_w [finger_w casb]
-lassign [place_row $y $x0 [list \
-  [list tap ntap vdd 1] {gap 0.3} \
-  [list mos pmoslvt [size tail w] [size tail l] {taila vdd tailb_cas} {vbamp vbamp} vdd] {gap 0.3} \
-  [list mos pmoslvt [size fbsrc w] [size fbsrc l] {vdd foldbias} {vbamp} vdd] {gap 0.3} \
-  [list mos pmoslvt [size source w] [size source l] {vdd gate} {vbamp} vdd] {gap 0.3} \
-  [list tap ntap vdd 1] {gap 1.7} \
+  [list tap ntap tailb $pair_w] {gap 1.7} \
   [list tap ntap tailb_cas $casb_w] {gap 0.3} \
   [list mos pmoslvt $casb_w [size casb l] [fingers [size casb nf] tailb_cas tailb] [lrepeat [size casb nf] code] tailb_cas] {gap 0.3} \
   [list tap ntap tailb_cas $casb_w] \
 ]] y
 
-# Folding cascode feeds and the steering logic, far from q
+# Place the tail mirrors side by side and the vbamp sources
 lassign [place_row $y $x0 [list \
-  [list tap ntap vdd 0.84] {gap 0.3} \
-  [list mos pmoslvt [size top w] [size top l] {diode vdd} {vbamp} vdd] {gap 0.3} \
-  [list tap ntap vdd 0.84] {gap 0.3} \
-  [list mos pmoslvt [size top w] [size top l] {vdd stage1} {vbamp} vdd] {gap 0.3} \
-  [list tap ntap vdd 0.84] {gap 0.3} \
-  [list mos pmos 0.84 0.15 {inject_n vdd} {inject} vdd] {gap 0.3} \
-  [list mos pmos 1.68 0.15 {vdd norp} {inject_n} vdd] {gap 0.3} \
-  [list mos pmos 1.68 0.15 {norp steer} {mask} vdd] {gap 0.3} \
-  [list mos pmos 0.84 0.15 {vdd steer_n} {steer} vdd] {gap 0.3} \
-  [list tap ntap vdd 0.84] {gap 1.2} \
-  [list tap ptap ground 0.84] {gap 0.3} \
-  [list mos nmos 0.42 0.15 {inject_n ground} {inject} ground] {gap 0.3} \
-  [list mos nmos 0.42 0.15 {steer ground} {inject_n} ground] {gap 0.3} \
-  [list mos nmos 0.42 0.15 {ground steer} {mask} ground] {gap 0.3} \
-  [list mos nmos 0.42 0.15 {steer_n ground} {steer} ground] {gap 0.3} \
-  [list tap ptap ground 0.84] \
+  [list tap ntap vdd [size tail w]] {gap 0.3} \
+  [list mos pmoslvt [size tail w] [size tail l] {taila vdd tailb_cas} {vbamp vbamp} vdd] {gap 0.3} \
+  [list mos pmoslvt [size fbsrc w] [size fbsrc l] {vdd foldbias} {vbamp} vdd] {gap 0.3} \
+  [list mos pmoslvt [size source w] [size source l] {vdd gate} {vbamp} vdd] {gap 0.3} \
+  [list tap ntap vdd [size tail w]] \
 ]] y
 
-# Join the string ends on the right
-set right [expr {$row_end + 0.6}]
-dict set spine_x dummy $right
-dict set spine_x inj [expr {$right + $spine_pitch}]
+# Place the folding cascode feeds
+lassign [place_row $y $x0 [list \
+  [list tap ntap vdd 1.68] {gap 0.3} \
+  [list mos pmoslvt [size top w] [size top l] {diode vdd} {vbamp} vdd] {gap 0.3} \
+  [list tap ntap vdd 1.68] {gap 0.3} \
+  [list mos pmoslvt [size top w] [size top l] {vdd stage1} {vbamp} vdd] {gap 0.3} \
+  [list tap ntap vdd 1.68] \
+]] y
 
 # Wire every net
 set spans [route]
@@ -489,7 +539,7 @@ via3 $gx $strap
 rect metal4 $gx [expr {$strap - 0.2}] [expr {$cx + 1.0}] [expr {$strap + 0.2}]
 
 # Injection capacitor at the lower right, its top plate on inj
-set ix [expr {[dict get $spine_x inj] + 1.4}]
+set ix [expr {[dict get $spine_x dummy] + 1.4}]
 set iy [lindex [dict get $spans inj] 0]
 draw_mim $ix [expr {$iy - 1.2}] 2.09 2.09
 set jx [dict get $spine_x inj]
