@@ -62,6 +62,7 @@ layout:
 	mkdir -p build/layout
 	rm -f build/layout/pixel.mag build/layout/pixel.gds build/layout/pixel.ext
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pixel.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
 	@ls build/layout/pixel.mag build/layout/pixel.gds build/layout/pixel.ext
 
 layout-picture: layout

@@ -13,10 +13,18 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# Hide the implant and marker layers, which cover the devices
-for layer in view.each_layer():
-    if layer.source_layer in (64, 65, 66, 81, 93, 94, 95, 125, 235):
-        layer.visible = False
+# Hide the implant and marker layers, and draw the capacitor plates as outlines
+layers = view.begin_layers()
+while not layers.at_end():
+    props = layers.current().dup()
+    if props.source_layer in (64, 65, 66, 81, 93, 94, 95, 125, 235):
+        props.visible = False
+    if (props.source_layer, props.source_datatype) in ((70, 44), (89, 44)):
+        props.visible = False
+    if props.source_layer == 71:
+        props.dither_pattern = 1
+    view.set_layer_properties(layers, props)
+    layers.next()
 
 view.zoom_fit()
 view.save_image(png, size, size)

@@ -1,6 +1,6 @@
 # Pixel core layout
 
-# Amplifier sizes: total width, length and fingers of each device (um)
+# Amplifier sizes, from the amplifier's netlist: total width, length and fingers (um)
 set amp {
   tail    {w 2.5  l 10 nf 1}
   casb    {w 8    l 2  nf 2}
@@ -16,12 +16,13 @@ set amp {
   zero    {w 0.35 l 40 segments 11}
 }
 
-# Grid and pitches
+# Set the grid and pitches
 set track 0.42
 set spine_pitch 0.7
 set head 2.16
 set margin 0.45
 
+# Paint on the 5 nm grid
 proc um {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -29,6 +30,7 @@ proc rect {layer x1 y1 x2 y2} {
   paint $layer
 }
 
+# Draw vias with their metal pads
 proc via1 {x y} {
   rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
   rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
@@ -47,7 +49,7 @@ proc via3 {x y} {
   rect metal4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
 }
 
-# Width of each kind of row item
+# Measure row items
 proc item_width {item} {
   switch [lindex $item 0] {
     mos {
@@ -70,13 +72,14 @@ proc item_height {item} {
   }
 }
 
-# Draw one island of fingers with shared diffusion; gate contacts below
+# Draw one island of fingers on shared diffusion
+# Gate contacts sit below the island and strips run up through it, so a row needs no metal1 crossing.
 proc draw_mos {x0 y0 fet w l strips gates} {
   set diff [expr {[string match n* $fet] ? "ndiff" : "pdiff"}]
   set cont [expr {[string match n* $fet] ? "ndiffc" : "pdiffc"}]
   set n [llength $gates]
   set pitch [expr {0.29 + $l}]
-  # P+ diffusion needs its gate contacts further off
+  # Keep gate contacts 0.235 um from P+ diffusion (licon.9)
   set c [expr {[string match n* $fet] ? 0.19 : 0.24}]
   rect $diff $x0 $y0 [expr {$x0 + [item_width [list mos $fet $w $l $strips $gates]]}] [expr {$y0 + $w}]
   set pins {}
@@ -106,7 +109,7 @@ proc draw_mos {x0 y0 fet w l strips gates} {
   return $pins
 }
 
-# Draw a body tap strip, N+ in a well or P+ on the substrate
+# Draw a body tap strip
 proc draw_tap {x0 y0 type net h} {
   set diff [expr {$type eq "ntap" ? "nsubdiff" : "psubdiff"}]
   set cont [expr {$type eq "ntap" ? "nsubdiffcont" : "psubdiffcont"}]
@@ -118,7 +121,8 @@ proc draw_tap {x0 y0 type net h} {
   return [list [list $net [expr {$x0+0.145}] [expr {$y0+0.06}] [expr {$y0+$h-0.06}] up]]
 }
 
-# Draw one resistor segment of width w and drawn length l; x0 and y0 at its lower left
+# Draw one resistor segment
+# Magic counts 0.08 um of each head in the length, so the body is drawn 0.16 um short.
 proc draw_segment {x0 y0 w l} {
   set x1 [expr {$x0 + $w}]
   set top [expr {$y0 + $::head + $l - 0.16}]
@@ -132,9 +136,8 @@ proc draw_segment {x0 y0 w l} {
 }
 
 # Draw a resistor array and wire each string in series
-# order names the string of each segment, left to right; strings gives each one's end nets and link layer.
-# A string's links alternate between the top and bottom heads. Links on metal1 run just beyond the heads
-# and links on metal2 run over them, so two interleaved strings never cross.
+# Links alternate between the top and bottom heads. Metal1 links run just beyond the heads and metal2
+# links run over them, so two interleaved strings never cross.
 proc draw_res {x0 y0 order strings w l} {
   set ybot [expr {$y0 + $::margin}]
   set ytop [expr {$ybot + $::head + $l - 0.16}]
@@ -174,9 +177,9 @@ proc draw_res {x0 y0 order strings w l} {
   return $pins
 }
 
-# Rows and their tracks
-# Each row places its items left to right. Nets leaving a strip or the top of a resistor run on metal2
-# tracks above the row, gates and the lower resistor ends on tracks below it.
+# Place a row of items and its metal2 tracks
+# Gates run on tracks below the row. Every other net gets one track across the devices, where metal2
+# crosses only metal1 strips and resistor bodies, and spills above the row when the row is full.
 set tracks {}
 set spine_x [dict create]
 set wells {}
@@ -190,7 +193,7 @@ proc place_row {y x0 items} {
   foreach item $items {
     set height [expr {max($height, [item_height $item])}]
     if {[lindex $item 0] eq "res"} {
-      # Keep resistor nets over the bodies, and every track clear of metal2 links over the heads
+      # Keep resistor nets over the bodies and every track clear of the metal2 links
       set top [expr {$::margin + $::head + [lindex $item 4] - 0.16}]
       set body_lo [expr {max($body_lo, $::margin + $::head + 0.3)}]
       set body_hi [expr {min($body_hi, $top - 0.3)}]
@@ -203,7 +206,8 @@ proc place_row {y x0 items} {
       foreach net [lindex $item 5] { if {$net ni $down} { lappend down $net } }
     }
   }
-  # Group consecutive devices of one body into one well
+
+  # Group devices of one body into one well
   set groups {}
   set group {}
   set x $x0
@@ -232,13 +236,15 @@ proc place_row {y x0 items} {
   }
   if {$group ne ""} { lappend groups $group }
 
-  # Keep wells of other nets in the row below 1.27 um away; join wells of the same net
+  # Keep 1.27 um from other wells in the row below, or join a well of the same net
   set y0 [expr {$y + [llength $down] * $track + 0.45}]
   foreach group $groups {
     lassign $group body gx0 gx1
     foreach old $wells {
       lassign $old obody ox0 oy0 ox1 oy1
-      if {$gx1 + 0.18 + 1.27 > $ox0 && $gx0 - 0.18 - 1.27 < $ox1 && $obody ne $body} {
+      set near [expr {$gx1 + 0.18 + 1.27 > $ox0 && $gx0 - 0.18 - 1.27 < $ox1}]
+      set joined [expr {$obody eq $body && $gx1 + 0.18 > $ox0 && $gx0 - 0.18 < $ox1}]
+      if {$near && !$joined} {
         set y0 [expr {max($y0, $oy1 + 1.27 + 0.18)}]
       }
     }
@@ -287,7 +293,7 @@ proc place_row {y x0 items} {
     set x [expr {$x + $width}]
   }
 
-  # Give every net leaving the top of the devices a track across the row, or above it if the row is full
+  # Assign the tracks
   set slots {}
   for {set ty 0.3} {$ty <= $height - 0.3} {set ty [expr {$ty + $track}]} {
     set free 1
@@ -342,11 +348,11 @@ proc place_row {y x0 items} {
     lappend tracks [list $net $ty $px]
     set ytop [expr {max($ytop, $ty + 0.3)}]
   }
-  puts "row at [format %.2f $y0]: [format %.2f $height] um high, [format %.2f [expr {$x - $x0}]] um wide"
+  puts "layout: row at [format %.2f $y0] um, [format %.2f $height] um high, [format %.2f [expr {$x - $x0}]] um wide"
   return [list [expr {max($ytop, $y0 + $height)}] $x $y0]
 }
 
-# Join each net's pins on one track per row, and its tracks by a metal3 spine
+# Join the tracks of each net by a metal3 spine
 proc route {} {
   global tracks spine_x
   set rows [dict create]
@@ -377,8 +383,8 @@ proc route {} {
   return $spans
 }
 
-# Finger patterns
-# A matched pair shares its source strip; its fingers run ABBA so the pair is common-centroid.
+# Interleave matched pairs
+# Both devices share the source strips and their fingers run ABBA, so each pair is common-centroid.
 proc pair_strips {pattern drain_a drain_b source} {
   set strips [list [expr {[lindex $pattern 0] eq "a" ? $drain_a : $drain_b}]]
   for {set k 0} {$k < [llength $pattern]} {incr k} {
@@ -419,7 +425,7 @@ catch {cellname delete "(UNNAMED)"}
 units microns
 snap internal
 
-# Spines on the left, clear of the compensation capacitor
+# Reserve spines on the left, clear of the compensation capacitor
 set channel {vdd ground vbamp code gsense sense inject inject_n mask steer steer_n taila tailb tailb_cas fold1 fold2 diode foldbias stage1 src gate zero}
 set k 0
 foreach net $channel {
@@ -510,9 +516,10 @@ lassign [place_row $y $x0 [list \
 ]] y
 
 # Wire every net
+puts "layout: routing [llength $tracks] track pins"
 set spans [route]
 
-# Compensation capacitor over the amplifier, left edge clear of the spines
+# Draw the compensation capacitor over the amplifier
 set comp_w [size comp w]
 set comp_l [size comp l]
 set cx [expr {$cell_right - $comp_w - 0.4}]
@@ -525,7 +532,7 @@ proc draw_mim {x y w l} {
 }
 draw_mim $cx $cy $comp_w $comp_l
 
-# Tie its bottom plate to zero on metal3 and its top plate to the amplifier output on metal4
+# Tie its bottom plate to zero and its top plate to the output
 set zx [dict get $spine_x zero]
 set gx [dict get $spine_x gate]
 set ys [dict get $spans zero]
@@ -538,7 +545,7 @@ rect metal3 [expr {$gx - 0.19}] [tcl::mathfunc::min {*}$ys $strap] [expr {$gx + 
 via3 $gx $strap
 rect metal4 $gx [expr {$strap - 0.2}] [expr {$cx + 1.0}] [expr {$strap + 0.2}]
 
-# Injection capacitor at the lower right, its top plate on inj
+# Draw the injection capacitor at the lower right
 set ix [expr {[dict get $spine_x dummy] + 1.4}]
 set iy [lindex [dict get $spans inj] 0]
 draw_mim $ix [expr {$iy - 1.2}] 2.09 2.09
@@ -546,7 +553,7 @@ set jx [dict get $spine_x inj]
 via3 $jx $iy
 rect metal4 $jx [expr {$iy - 0.2}] [expr {$ix + 1.0}] [expr {$iy + 0.2}]
 
-# Label the ports and the nets that benches probe
+# Label the ports and the inner nets that benches probe
 set index 1
 foreach net {vdd ground gsense code sense vbamp inject mask} {
   set sx [dict get $spine_x $net]
@@ -569,6 +576,9 @@ foreach t $tracks {
 }
 
 # Write the views
+select top cell
+set bbox [box values]
+puts "layout: pixel is [format %.2f [expr {[lindex $bbox 2] - [lindex $bbox 0]}]] by [format %.2f [expr {[lindex $bbox 3] - [lindex $bbox 1]}]] um"
 writeall force
 gds write pixel.gds
 extract all
