@@ -3,13 +3,13 @@
 # Amplifier sizes, from the amplifier's netlist: total width, length and fingers (um)
 set amp {
   tail    {w 2.5  l 10 nf 1}
-  casb    {w 8    l 2  nf 2}
-  pair    {w 20   l 4  nf 2}
+  casb    {w 5    l 3  nf 2}
+  pair    {w 10   l 8  nf 2 rows 2}
   top     {w 0.5  l 16 nf 1}
   fbsrc   {w 0.5  l 8  nf 1}
   fbias   {w 0.5  l 4  nf 1}
   fold    {w 6    l 2  nf 1}
-  load    {w 7    l 12 nf 1}
+  load    {w 6    l 12 nf 1}
   drive   {w 4    l 4  nf 1}
   source  {w 1    l 4  nf 1}
   comp    {w 28   l 28}
@@ -50,6 +50,11 @@ proc via3 {x y} {
 }
 
 # Measure row items
+proc raise {item} {
+  set at [expr {[lindex $item 0] eq "mos" ? 7 : 4}]
+  return [expr {[llength $item] > $at ? [lindex $item $at] : 0}]
+}
+
 proc item_width {item} {
   switch [lindex $item 0] {
     mos {
@@ -65,8 +70,8 @@ proc item_width {item} {
 
 proc item_height {item} {
   switch [lindex $item 0] {
-    mos { return [lindex $item 2] }
-    tap { return [lindex $item 3] }
+    mos { return [expr {[lindex $item 2] + [raise $item]}] }
+    tap { return [expr {[lindex $item 3] + [raise $item]}] }
     res { return [expr {2 * $::head + [lindex $item 4] - 0.16 + 2 * $::margin}] }
     default { return 0 }
   }
@@ -202,7 +207,7 @@ proc place_row {y x0 items} {
   }
   set down {}
   foreach item $items {
-    if {[lindex $item 0] eq "mos"} {
+    if {[lindex $item 0] eq "mos" && [raise $item] == 0} {
       foreach net [lindex $item 5] { if {$net ni $down} { lappend down $net } }
     }
   }
@@ -275,11 +280,15 @@ proc place_row {y x0 items} {
     switch $kind {
       mos {
         lassign $item kind fet w l strips gates
-        set pins [concat $pins [draw_mos $x $y0 $fet $w $l $strips $gates]]
+        set lift [raise $item]
+        foreach pin [draw_mos $x [expr {$y0 + $lift}] $fet $w $l $strips $gates] {
+          if {$lift > 0 && [lindex $pin 4] eq "down"} { set pin [lreplace $pin 4 5 up gate] }
+          lappend pins $pin
+        }
       }
       tap {
         lassign $item kind type net h
-        set pins [concat $pins [draw_tap $x $y0 $type $net $h]]
+        set pins [concat $pins [draw_tap $x [expr {$y0 + [raise $item]}] $type $net $h]]
       }
       res { set pins [concat $pins [draw_res $x $y0 {*}[lrange $item 1 end]]] }
       gap {
@@ -294,48 +303,81 @@ proc place_row {y x0 items} {
   }
 
   # Assign the tracks
+  # Each net gets one track where all its pins can reach it: resistor ends over the bodies, strips at or
+  # above their foot, and the gates of a raised island below it. A net whose pins cannot share one gets
+  # a track for each kind and joins them on its spine.
   set slots {}
   for {set ty 0.3} {$ty <= $height - 0.3} {set ty [expr {$ty + $track}]} {
     set free 1
     foreach yb $busy { if {abs($ty - $yb) < 0.42} { set free 0 } }
     if {$free} { lappend slots $ty }
   }
-  set restricted {}
-  set others {}
+  set windows [dict create]
   foreach pin $pins {
     lassign $pin net px lo hi side kind
     if {$side ne "up"} continue
-    if {$kind eq "res"} {
-      if {$net ni $restricted} { lappend restricted $net }
-    } elseif {$net ni $others} { lappend others $net }
+    switch $kind {
+      res { set window [list $body_lo $body_hi] }
+      gate { set window [list 0.3 [expr {$lo - $y0 - 0.2}]] }
+      default { set window [list [expr {$lo - $y0 + 0.16}] 1000] }
+    }
+    dict lappend windows $net [list $kind {*}$window]
+  }
+  set groups {}
+  dict for {net list} $windows {
+    set wlo 0
+    set whi 1000
+    foreach w $list {
+      set wlo [expr {max($wlo, [lindex $w 1])}]
+      set whi [expr {min($whi, [lindex $w 2])}]
+    }
+    if {$wlo <= $whi} {
+      lappend groups [list $net * $wlo $whi]
+      continue
+    }
+    foreach kind {res gate strip} {
+      set wlo 0
+      set whi 1000
+      set any 0
+      foreach w $list {
+        if {[lindex $w 0] eq $kind || ($kind eq "strip" && [lindex $w 0] ni {res gate})} {
+          set wlo [expr {max($wlo, [lindex $w 1])}]
+          set whi [expr {min($whi, [lindex $w 2])}]
+          set any 1
+        }
+      }
+      if {$any} { lappend groups [list $net $kind $wlo $whi] }
+    }
   }
   set level [dict create]
-  foreach net $restricted {
-    foreach ty $slots {
-      if {$ty >= $body_lo && $ty <= $body_hi} {
-        dict set level $net $ty
-        set slots [lsearch -all -inline -not -exact $slots $ty]
-        break
-      }
-    }
-    if {![dict exists $level $net]} { error "no track over the resistors for $net" }
-  }
   set above [expr {$height + 0.45}]
-  foreach net $others {
-    if {[dict exists $level $net]} continue
-    if {[llength $slots]} {
-      dict set level $net [lindex $slots 0]
-      set slots [lrange $slots 1 end]
-    } else {
-      dict set level $net $above
-      set above [expr {$above + $track}]
+  foreach group [lsort -real -index 3 $groups] {
+    lassign $group net kind wlo whi
+    set found ""
+    foreach ty $slots {
+      if {$ty >= $wlo - 1e-6 && $ty <= $whi + 1e-6} { set found $ty; break }
     }
+    if {$found ne ""} {
+      set slots [lsearch -all -inline -not -exact $slots $found]
+    } elseif {$whi >= 1000} {
+      set found $above
+      set above [expr {$above + $track}]
+    } else {
+      error "no track for $net in its window $wlo to $whi"
+    }
+    dict set level [list $net $kind] $found
   }
   set ytop $y0
   foreach pin $pins {
-    lassign $pin net px lo hi side
+    lassign $pin net px lo hi side kind
     if {$side eq "up"} {
-      set ty [expr {$y0 + [dict get $level $net]}]
+      if {[dict exists $level [list $net *]]} {
+        set ty [expr {$y0 + [dict get $level [list $net *]]}]
+      } elseif {$kind in {res gate}} {
+        set ty [expr {$y0 + [dict get $level [list $net $kind]]}]
+      } else {
+        set ty [expr {$y0 + [dict get $level [list $net strip]]}]
+      }
     } else {
       set ty [expr {$y + ([llength $down] - 1 - [lsearch $down $net]) * $track + 0.25}]
     }
@@ -443,29 +485,31 @@ lassign [place_row 0 $x0 [list \
 set cell_right $row_end
 
 # Place the logic, degeneration, compensation zero, pass device and steering pair
-# The logic sits at the far end from q, since its inject edges must not reach q.
+# The logic sits at the far end from q, since its inject edges must not reach q. The transistors are
+# raised so that their gate tracks run under them, beside the resistor heads.
 set degeneration [lrepeat 13 unit]
 set zero [lrepeat [size zero segments] zero]
 set zero_l [um [expr {[size zero l] / double([size zero segments])}]]
+set lift 3.1
 lassign [place_row $y $x0 [list \
-  [list tap ntap vdd 1.68] {gap 0.3} \
-  [list mos pmos 0.84 0.15 {inject_n vdd} {inject} vdd] {gap 0.3} \
-  [list mos pmos 1.68 0.15 {vdd norp} {inject_n} vdd] {gap 0.3} \
-  [list mos pmos 1.68 0.15 {norp steer} {mask} vdd] {gap 0.3} \
-  [list mos pmos 0.84 0.15 {vdd steer_n} {steer} vdd] {gap 0.3} \
-  [list tap ntap vdd 1.68] {gap 1.2} \
-  [list tap ptap ground 1.68] {gap 0.3} \
-  [list mos nmos 0.42 0.15 {inject_n ground} {inject} ground] {gap 0.3} \
-  [list mos nmos 0.42 0.15 {steer ground} {inject_n} ground] {gap 0.3} \
-  [list mos nmos 0.42 0.15 {ground steer} {mask} ground] {gap 0.3} \
-  [list mos nmos 0.42 0.15 {steer_n ground} {steer} ground] {gap 0.3} \
-  [list tap ptap ground 1.68] {gap 0.6} \
+  [list tap ntap vdd 1.68 $lift] {gap 0.3} \
+  [list mos pmos 0.84 0.15 {inject_n vdd} {inject} vdd $lift] {gap 0.3} \
+  [list mos pmos 1.68 0.15 {vdd norp} {inject_n} vdd $lift] {gap 0.3} \
+  [list mos pmos 1.68 0.15 {norp steer} {mask} vdd $lift] {gap 0.3} \
+  [list mos pmos 0.84 0.15 {vdd steer_n} {steer} vdd $lift] {gap 0.3} \
+  [list tap ntap vdd 1.68 $lift] {gap 1.2} \
+  [list tap ptap ground 1.68 $lift] {gap 0.3} \
+  [list mos nmos 0.42 0.15 {inject_n ground} {inject} ground $lift] {gap 0.3} \
+  [list mos nmos 0.42 0.15 {steer ground} {inject_n} ground $lift] {gap 0.3} \
+  [list mos nmos 0.42 0.15 {ground steer} {mask} ground $lift] {gap 0.3} \
+  [list mos nmos 0.42 0.15 {steer_n ground} {steer} ground $lift] {gap 0.3} \
+  [list tap ptap ground 1.68 $lift] {gap 0.6} \
   [list res $degeneration {unit {src ground metal1}} 0.69 3.68] {gap 0.8} \
   [list res $zero {zero {zero stage1 metal1}} [size zero w] $zero_l] {gap 0.6} \
-  [list tap ptap ground 2] {gap 0.4} \
-  [list mos nmoslvt 4 1 {src d} {gate} ground] {gap 0.4} \
-  [list mos nmos 2 0.5 {inj d dummy} {steer steer_n} ground] {gap 0.4} \
-  [list tap ptap ground 2] {gap 1.7 inj dummy} \
+  [list tap ptap ground 2 $lift] {gap 0.4} \
+  [list mos nmoslvt 4 1 {src d} {gate} ground $lift] {gap 0.4} \
+  [list mos nmos 2 0.5 {inj d dummy} {steer steer_n} ground $lift] {gap 0.4} \
+  [list tap ptap ground 2 $lift] \
 ]] y row_end
 
 # Place the folding devices, the load mirror and the second stage
@@ -482,20 +526,28 @@ lassign [place_row $y $x0 [list \
 ]] y
 
 # Place both input pairs, each common-centroid in its own well, and tail B's cascode
-set pattern [abba [size pair nf]]
+# Long pairs take two rows, crossed so that each device has half its fingers in each.
 set pair_w [finger_w pair]
 set casb_w [finger_w casb]
-lassign [place_row $y $x0 [list \
-  [list tap ntap taila $pair_w] {gap 0.3} \
-  [list mos pmoslvt $pair_w [size pair l] [pair_strips $pattern fold2 fold1 taila] [pair_gates $pattern code src] taila] {gap 0.3} \
-  [list tap ntap taila $pair_w] {gap 1.7} \
-  [list tap ntap tailb $pair_w] {gap 0.3} \
-  [list mos pmoslvt $pair_w [size pair l] [pair_strips $pattern fold2 fold1 tailb] [pair_gates $pattern gsense sense] tailb] {gap 0.3} \
-  [list tap ntap tailb $pair_w] {gap 1.7} \
-  [list tap ntap tailb_cas $casb_w] {gap 0.3} \
-  [list mos pmoslvt $casb_w [size casb l] [fingers [size casb nf] tailb_cas tailb] [lrepeat [size casb nf] code] tailb_cas] {gap 0.3} \
-  [list tap ntap tailb_cas $casb_w] \
-]] y
+set pattern [abba [expr {[size pair nf] / [size pair rows]}]]
+for {set row 0} {$row < [size pair rows]} {incr row} {
+  set items [list \
+    [list tap ntap taila $pair_w] {gap 0.3} \
+    [list mos pmoslvt $pair_w [size pair l] [pair_strips $pattern fold2 fold1 taila] [pair_gates $pattern code src] taila] {gap 0.3} \
+    [list tap ntap taila $pair_w] {gap 1.7} \
+    [list tap ntap tailb $pair_w] {gap 0.3} \
+    [list mos pmoslvt $pair_w [size pair l] [pair_strips $pattern fold2 fold1 tailb] [pair_gates $pattern gsense sense] tailb] {gap 0.3} \
+    [list tap ntap tailb $pair_w] \
+  ]
+  if {$row == 0} {
+    lappend items {gap 1.7} \
+      [list tap ntap tailb_cas $casb_w] {gap 0.3} \
+      [list mos pmoslvt $casb_w [size casb l] [fingers [size casb nf] tailb_cas tailb] [lrepeat [size casb nf] code] tailb_cas] {gap 0.3} \
+      [list tap ntap tailb_cas $casb_w]
+  }
+  lassign [place_row $y $x0 $items] y
+  set pattern [string map {a b b a} $pattern]
+}
 
 # Place the tail mirrors side by side and the vbamp sources
 lassign [place_row $y $x0 [list \
@@ -515,6 +567,12 @@ lassign [place_row $y $x0 [list \
   [list tap ntap vdd 1.68] \
 ]] y
 
+# Join the string ends to the steering pair at the right edge
+# The injection capacitor takes the corner, and its plates keep 1.34 um from metal3 of other nets.
+set ix [expr {$cell_right - 2.49}]
+dict set spine_x inj [expr {$ix - 1.74}]
+dict set spine_x dummy [expr {$ix - 1.74 - $spine_pitch}]
+
 # Wire every net
 puts "layout: routing [llength $tracks] track pins"
 set spans [route]
@@ -522,7 +580,7 @@ set spans [route]
 # Draw the compensation capacitor over the amplifier
 set comp_w [size comp w]
 set comp_l [size comp l]
-set cx [expr {$cell_right - $comp_w - 0.4}]
+set cx [expr {[dict get $spine_x dummy] - 0.19 - 1.34 - $comp_w - 0.2}]
 set cy [expr {$y - $comp_l - 0.4}]
 proc draw_mim {x y w l} {
   rect metal3 $x $y [expr {$x + $w + 0.4}] [expr {$y + $l + 0.4}]
@@ -546,7 +604,6 @@ via3 $gx $strap
 rect metal4 $gx [expr {$strap - 0.2}] [expr {$cx + 1.0}] [expr {$strap + 0.2}]
 
 # Draw the injection capacitor at the lower right
-set ix [expr {[dict get $spine_x dummy] + 1.4}]
 set iy [lindex [dict get $spans inj] 0]
 draw_mim $ix [expr {$iy - 1.2}] 2.09 2.09
 set jx [dict get $spine_x inj]
