@@ -182,6 +182,14 @@ proc draw_res {x0 y0 order strings w l} {
   return $pins
 }
 
+# Draw a MIM capacitor, bottom plate on metal3 and top plate on metal4
+proc draw_mim {x y w l} {
+  rect metal3 $x $y [expr {$x + $w + 0.4}] [expr {$y + $l + 0.4}]
+  rect mimcap [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 0.2 + $w}] [expr {$y + 0.2 + $l}]
+  rect mimcapcontact [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + $w}] [expr {$y + $l}]
+  rect metal4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $w + 0.005}] [expr {$y + $l + 0.005}]
+}
+
 # Place a row of items and its metal2 tracks
 # Gates run on tracks below the row. Every other net gets one track across the devices, where metal2
 # crosses only metal1 strips and resistor bodies, and spills above the row when the row is full.
@@ -582,12 +590,6 @@ set comp_w [size comp w]
 set comp_l [size comp l]
 set cx [expr {[dict get $spine_x dummy] - 0.19 - 1.34 - $comp_w - 0.2}]
 set cy [expr {$y - $comp_l - 0.4}]
-proc draw_mim {x y w l} {
-  rect metal3 $x $y [expr {$x + $w + 0.4}] [expr {$y + $l + 0.4}]
-  rect mimcap [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 0.2 + $w}] [expr {$y + 0.2 + $l}]
-  rect mimcapcontact [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + $w}] [expr {$y + $l}]
-  rect metal4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $w + 0.005}] [expr {$y + $l + 0.005}]
-}
 draw_mim $cx $cy $comp_w $comp_l
 
 # Tie its bottom plate to zero and its top plate to the output
