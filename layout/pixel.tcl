@@ -8,12 +8,12 @@ set amp {
   top     {w 0.5  l 16 nf 1}
   fbsrc   {w 0.5  l 8  nf 1}
   fbias   {w 0.5  l 4  nf 1}
-  fold    {w 6    l 2  nf 1}
+  fold    {w 8    l 2  nf 2}
   load    {w 6    l 12 nf 1}
   drive   {w 4    l 4  nf 1}
   source  {w 1    l 4  nf 1}
   comp    {w 28   l 28}
-  zero    {w 0.35 l 40 segments 11}
+  zero    {w 0.35 l 40}
 }
 
 # Set the grid and pitches
@@ -197,7 +197,7 @@ set tracks {}
 set spine_x [dict create]
 set wells {}
 
-proc place_row {y x0 items} {
+proc place_row {y x0 items {extra {}}} {
   global tracks track spine_x wells
   set height 0
   set body_lo 0
@@ -250,7 +250,7 @@ proc place_row {y x0 items} {
   if {$group ne ""} { lappend groups $group }
 
   # Keep 1.27 um from other wells in the row below, or join a well of the same net
-  set y0 [expr {$y + [llength $down] * $track + 0.45}]
+  set y0 [expr {[llength $down] ? $y + [llength $down] * $track + 0.45 : $y + 0.1}]
   foreach group $groups {
     lassign $group body gx0 gx1
     foreach old $wells {
@@ -310,6 +310,8 @@ proc place_row {y x0 items} {
     set x [expr {$x + $width}]
   }
 
+  set pins [concat $pins $extra]
+
   # Assign the tracks
   # Each net gets one track where all its pins can reach it: resistor ends over the bodies, strips at or
   # above their foot, and the gates of a raised island below it. A net whose pins cannot share one gets
@@ -327,6 +329,7 @@ proc place_row {y x0 items} {
     switch $kind {
       res { set window [list $body_lo $body_hi] }
       gate { set window [list 0.3 [expr {$lo - $y0 - 0.2}]] }
+      head { set window [list 0.3 [expr {[lindex $pin 6] - $y0}]] }
       default { set window [list [expr {$lo - $y0 + 0.16}] 1000] }
     }
     dict lappend windows $net [list $kind {*}$window]
@@ -343,12 +346,12 @@ proc place_row {y x0 items} {
       lappend groups [list $net * $wlo $whi]
       continue
     }
-    foreach kind {res gate strip} {
+    foreach kind {res gate head strip} {
       set wlo 0
       set whi 1000
       set any 0
       foreach w $list {
-        if {[lindex $w 0] eq $kind || ($kind eq "strip" && [lindex $w 0] ni {res gate})} {
+        if {[lindex $w 0] eq $kind || ($kind eq "strip" && [lindex $w 0] ni {res gate head})} {
           set wlo [expr {max($wlo, [lindex $w 1])}]
           set whi [expr {min($whi, [lindex $w 2])}]
           set any 1
@@ -381,7 +384,7 @@ proc place_row {y x0 items} {
     if {$side eq "up"} {
       if {[dict exists $level [list $net *]]} {
         set ty [expr {$y0 + [dict get $level [list $net *]]}]
-      } elseif {$kind in {res gate}} {
+      } elseif {$kind in {res gate head}} {
         set ty [expr {$y0 + [dict get $level [list $net $kind]]}]
       } else {
         set ty [expr {$y0 + [dict get $level [list $net strip]]}]
@@ -482,22 +485,27 @@ foreach net $channel {
   dict set spine_x $net [expr {0.5 + $k * $spine_pitch}]
   incr k
 }
-set x0 0.3
+set x0 1.45
+
+# Draw the compensation zero as one segment along the left edge
+# One segment keeps the schematic's two contact ends, 590 Ohm each, which a folded string would multiply.
+set zero_y [expr {0.1 + $margin}]
+set zero_top [expr {$zero_y + $head + [size zero l] - 0.16}]
+draw_segment 0.3 $zero_y [size zero w] [size zero l]
+set zero_x [expr {0.3 + [size zero w] / 2.0}]
 
 # Place the load and dummy strings, interleaved
 set order {}
 for {set k 0} {$k < 22} {incr k} { lappend order load dummy }
 lassign [place_row 0 $x0 [list \
   [list res $order {load {vdd inj metal1} dummy {vdd dummy metal2}} 0.69 3.68] \
-]] y row_end
+] [list [list stage1 $zero_x [expr {$zero_y + 0.2}] [expr {$zero_y + 2.0}] up head [expr {$zero_top - 0.3}]]]] y row_end
 set cell_right $row_end
 
 # Place the logic, degeneration, compensation zero, pass device and steering pair
 # The logic sits at the far end from q, since its inject edges must not reach q. The transistors are
 # raised so that their gate tracks run under them, beside the resistor heads.
 set degeneration [lrepeat 13 unit]
-set zero [lrepeat [size zero segments] zero]
-set zero_l [um [expr {[size zero l] / double([size zero segments])}]]
 set lift 3.1
 lassign [place_row $y $x0 [list \
   [list tap ntap vdd 1.68 $lift] {gap 0.3} \
@@ -512,26 +520,12 @@ lassign [place_row $y $x0 [list \
   [list mos nmos 0.42 0.15 {ground steer} {mask} ground $lift] {gap 0.3} \
   [list mos nmos 0.42 0.15 {steer_n ground} {steer} ground $lift] {gap 0.3} \
   [list tap ptap ground 1.68 $lift] {gap 0.6} \
-  [list res $degeneration {unit {src ground metal1}} 0.69 3.68] {gap 0.8} \
-  [list res $zero {zero {zero stage1 metal1}} [size zero w] $zero_l] {gap 0.6} \
+  [list res $degeneration {unit {src ground metal1}} 0.69 3.68] {gap 0.6} \
   [list tap ptap ground 2 $lift] {gap 0.4} \
   [list mos nmoslvt 4 1 {src d} {gate} ground $lift] {gap 0.4} \
   [list mos nmos 2 0.5 {inj d dummy} {steer steer_n} ground $lift] {gap 0.4} \
   [list tap ptap ground 2 $lift] \
 ]] y row_end
-
-# Place the folding devices, the load mirror and the second stage
-lassign [place_row $y $x0 [list \
-  [list tap ptap ground 2] {gap 0.4} \
-  [list mos nmoslvt [size fbias w] [size fbias l] {foldbias ground} {foldbias} ground] {gap 0.4} \
-  [list mos nmoslvt [size fold w] [size fold l] {diode fold1} {foldbias} ground] {gap 0.4} \
-  [list mos nmoslvt [size fold w] [size fold l] {fold2 stage1} {foldbias} ground] {gap 0.4} \
-  [list tap ptap ground 2] {gap 0.4} \
-  [list mos nmoslvt [size load w] [size load l] {fold1 ground fold2} {diode diode} ground] {gap 0.4} \
-  [list tap ptap ground 2] {gap 0.4} \
-  [list mos nmoslvt [size drive w] [size drive l] {gate ground} {stage1} ground] {gap 0.4} \
-  [list tap ptap ground 2] \
-]] y
 
 # Place both input pairs, each common-centroid in its own well, and tail B's cascode
 # Long pairs take two rows, crossed so that each device has half its fingers in each.
@@ -557,6 +551,19 @@ for {set row 0} {$row < [size pair rows]} {incr row} {
   set pattern [string map {a b b a} $pattern]
 }
 
+# Place the folding devices, the load mirror and the second stage
+lassign [place_row $y $x0 [list \
+  [list tap ptap ground 2] {gap 0.4} \
+  [list mos nmoslvt [size fbias w] [size fbias l] {foldbias ground} {foldbias} ground] {gap 0.4} \
+  [list mos nmoslvt [finger_w fold] [size fold l] [fingers [size fold nf] diode fold1] [lrepeat [size fold nf] foldbias] ground] {gap 0.4} \
+  [list mos nmoslvt [finger_w fold] [size fold l] [fingers [size fold nf] stage1 fold2] [lrepeat [size fold nf] foldbias] ground] {gap 0.4} \
+  [list tap ptap ground 2] {gap 0.4} \
+  [list mos nmoslvt [size load w] [size load l] {fold1 ground fold2} {diode diode} ground] {gap 0.4} \
+  [list tap ptap ground 2] {gap 0.4} \
+  [list mos nmoslvt [size drive w] [size drive l] {gate ground} {stage1} ground] {gap 0.4} \
+  [list tap ptap ground 2] \
+]] y
+
 # Place the tail mirrors side by side and the vbamp sources
 lassign [place_row $y $x0 [list \
   [list tap ntap vdd [size tail w]] {gap 0.3} \
@@ -568,12 +575,12 @@ lassign [place_row $y $x0 [list \
 
 # Place the folding cascode feeds
 lassign [place_row $y $x0 [list \
-  [list tap ntap vdd 1.68] {gap 0.3} \
+  [list tap ntap vdd 2.1] {gap 0.3} \
   [list mos pmoslvt [size top w] [size top l] {diode vdd} {vbamp} vdd] {gap 0.3} \
-  [list tap ntap vdd 1.68] {gap 0.3} \
+  [list tap ntap vdd 2.1] {gap 0.3} \
   [list mos pmoslvt [size top w] [size top l] {vdd stage1} {vbamp} vdd] {gap 0.3} \
-  [list tap ntap vdd 1.68] \
-]] y
+  [list tap ntap vdd 2.1] \
+] [list [list zero $zero_x [expr {$zero_top + 0.2}] [expr {$zero_top + 2.0}] up]]] y
 
 # Join the string ends to the steering pair at the right edge
 # The injection capacitor takes the corner, and its plates keep 1.34 um from metal3 of other nets.
@@ -597,7 +604,7 @@ set zx [dict get $spine_x zero]
 set gx [dict get $spine_x gate]
 set ys [dict get $spans zero]
 set strap [expr {$cy + 1.0}]
-rect metal3 [expr {$zx - 0.19}] [tcl::mathfunc::min {*}$ys $strap] [expr {$zx + 0.19}] [expr {$strap + 0.3}]
+rect metal3 [expr {$zx - 0.19}] [tcl::mathfunc::min {*}$ys $strap] [expr {$zx + 0.19}] [tcl::mathfunc::max {*}$ys [expr {$strap + 0.3}]]
 rect metal3 $zx $strap $cx [expr {$strap + 0.3}]
 set ys [dict get $spans gate]
 set strap [expr {$cy + 3.0}]
