@@ -525,7 +525,7 @@ lassign [place_row $y $x0 [list \
   [list mos nmoslvt 4 1 {src d} {gate} ground $lift] {gap 0.4} \
   [list mos nmos 2 0.5 {inj d dummy} {steer steer_n} ground $lift] {gap 0.4} \
   [list tap ptap ground 2 $lift] \
-]] y row_end
+]] y row_end steering_y
 
 # Place both input pairs, each common-centroid in its own well, and tail B's cascode
 # Long pairs take two rows, crossed so that each device has half its fingers in each.
@@ -612,10 +612,13 @@ rect metal3 [expr {$gx - 0.19}] [tcl::mathfunc::min {*}$ys $strap] [expr {$gx + 
 via3 $gx $strap
 rect metal4 $gx [expr {$strap - 0.2}] [expr {$cx + 1.0}] [expr {$strap + 0.2}]
 
-# Draw the injection capacitor at the lower right
-set iy [lindex [dict get $spans inj] 0]
+# Draw the injection capacitor at the right edge
+# It sits beside the steering pair's row, where no track of the row runs under q.
+set iy [expr {$steering_y + 4.0}]
 draw_mim $ix [expr {$iy - 1.2}] 2.09 2.09
 set jx [dict get $spine_x inj]
+set ys [dict get $spans inj]
+rect metal3 [expr {$jx - 0.19}] [tcl::mathfunc::min {*}$ys $iy] [expr {$jx + 0.19}] [tcl::mathfunc::max {*}$ys $iy]
 via3 $jx $iy
 rect metal4 $jx [expr {$iy - 0.2}] [expr {$ix + 1.0}] [expr {$iy + 0.2}]
 
