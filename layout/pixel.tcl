@@ -635,12 +635,36 @@ foreach net {vdd ground gsense code sense vbamp inject mask} {
 box values [um [expr {$ix + 0.1}]] [um [expr {$iy - 1.0}]] [um [expr {$ix + 0.1}]] [um [expr {$iy - 1.0}]]
 label q c metal3
 port make $index
-foreach t $tracks {
-  lassign $t net ty tx
-  if {$net in {src gate d inj} && ![info exists labelled($net)]} {
-    box values [um $tx] [um $ty] [um $tx] [um $ty]
-    label $net c metal2
-    set labelled($net) 1
+foreach net {src gate d inj} {
+  set done 0
+  foreach t $tracks {
+    lassign $t name ty tx
+    if {$name ne $net || $done} continue
+    # Put the label on bare metal2 beside a via
+    set xs {}
+    foreach other $tracks {
+      lassign $other oname oy ox
+      if {abs($oy - $ty) < 0.01} { lappend xs $ox }
+    }
+    set ends {}
+    foreach other $tracks {
+      lassign $other oname oy ox
+      if {$oname eq $net && abs($oy - $ty) < 0.01} { lappend ends $ox }
+    }
+    if {[dict exists $spine_x $net]} {
+      lappend ends [dict get $spine_x $net]
+      lappend xs [dict get $spine_x $net]
+    }
+    foreach lx [list [expr {$tx + 0.45}] [expr {$tx - 0.45}]] {
+      set clear [expr {$lx > [tcl::mathfunc::min {*}$ends] && $lx < [tcl::mathfunc::max {*}$ends]}]
+      foreach ox $xs { if {abs($ox - $lx) < 0.4} { set clear 0 } }
+      if {$clear} {
+        box values [um $lx] [um $ty] [um $lx] [um $ty]
+        label $net c metal2
+        set done 1
+        break
+      }
+    }
   }
 }
 
