@@ -488,7 +488,7 @@ foreach net $channel {
 set x0 1.45
 
 # Draw the compensation zero as one segment along the left edge
-# One segment keeps the schematic's two contact ends, 590 Ohm each, which a folded string would multiply.
+# The kit adds about 590 Ohm of contact resistance to each segment, so a folded string would read high.
 set zero_y [expr {0.1 + $margin}]
 set zero_top [expr {$zero_y + $head + [size zero l] - 0.16}]
 draw_segment 0.3 $zero_y [size zero w] [size zero l]
@@ -502,7 +502,7 @@ lassign [place_row 0 $x0 [list \
 ] [list [list stage1 $zero_x [expr {$zero_y + 0.2}] [expr {$zero_y + 2.0}] up head [expr {$zero_top - 0.3}]]]] y row_end
 set cell_right $row_end
 
-# Place the logic, degeneration, compensation zero, pass device and steering pair
+# Place the logic, degeneration, pass device and steering pair
 # The logic sits at the far end from q, since its inject edges must not reach q. The transistors are
 # raised so that their gate tracks run under them, beside the resistor heads.
 set degeneration [lrepeat 13 unit]
@@ -583,7 +583,7 @@ lassign [place_row $y $x0 [list \
 ] [list [list zero $zero_x [expr {$zero_top + 0.2}] [expr {$zero_top + 2.0}] up]]] y
 
 # Join the string ends to the steering pair at the right edge
-# The injection capacitor takes the corner, and its plates keep 1.34 um from metal3 of other nets.
+# The injection capacitor goes beyond these spines, since its plates keep 1.34 um from metal3 of other nets.
 set ix [expr {$cell_right - 2.49}]
 dict set spine_x inj [expr {$ix - 1.74}]
 dict set spine_x dummy [expr {$ix - 1.74 - $spine_pitch}]
