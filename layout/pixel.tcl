@@ -191,8 +191,9 @@ proc draw_mim {x y w l} {
 }
 
 # Place a row of items and its metal2 tracks
-# Gates run on tracks below the row. Every other net gets one track across the devices, where metal2
-# crosses only metal1 strips and resistor bodies, and spills above the row when the row is full.
+# Gates run on tracks below the row, or below their island when it is raised. Every other net gets one
+# track across the devices, where metal2 crosses only metal1 strips and resistor bodies, and spills above
+# the row when the row is full.
 set tracks {}
 set spine_x [dict create]
 set wells {}
