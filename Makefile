@@ -12,7 +12,8 @@ GENERATED := cells/code_decoder.spice cells/dac_array.spice \
 	benches/parts/row_netlist.spice benches/parts/row_uncompensated_netlist.spice \
 	benches/parts/row_inl_netlist.spice
 
-.PHONY: setup netlists decoder dac-array row-netlists check-generated test row logic-test flow model-plots signoff crossings clean
+.PHONY: setup netlists decoder dac-array row-netlists check-generated test row logic-test flow model-plots signoff \
+	layout layout-picture crossings clean
 
 # Python tools for scripts and tests
 $(VENV)/.done: requirements.txt
@@ -41,7 +42,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Main job: the whole row at one corner
-row: netlists
+row: netlists layout
 	signoff sim $(CONFIG) row --corner $(CORNER)
 	signoff sim $(CONFIG) row_uncompensated --corner $(CORNER)
 
@@ -55,11 +56,26 @@ flow:
 model-plots: setup
 	$(PYTHON) scripts/model_plots.py
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
+	signoff run signoff/pixel.toml
+
+# Pixel core layout, drawn by Magic in its own folder
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/pixel.mag build/layout/pixel.gds build/layout/pixel.ext
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pixel.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
+	@ls build/layout/pixel.mag build/layout/pixel.gds build/layout/pixel.ext
+
+layout-picture: layout
+	klayout -zz -r layout/picture.py -rd gds=build/layout/pixel.gds -rd png=doc/pixel_layout.png \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp </dev/null
 
 # Short benches at the crossings of the ranges, outside CI
-crossings: netlists
+crossings: netlists layout
 	bash scripts/crossings.sh $(CROSSINGS) $(CROSSING_BENCHES)
 
 clean:
