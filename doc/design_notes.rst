@@ -156,6 +156,41 @@ draws 3.22 uA at tt, and the stand-ins draw the same through W = 3.2 um. The fai
 The pixel sigma rose from 0.93% to 1.18% over 30 samples at tt, because the amplifier's offset sigma rose from
 about 2.0 mV to 3.4 mV, shared about equally by the pairs and the load mirror.
 
+Drawing the pixel core
+----------------------
+
+The core is drawn by ``layout/pixel.tcl`` (``make layout``) in 52.15 um by 46.12 um, 2,440 um2, with the
+compensation capacitor over the amplifier. The first packing took 2,700 um2 on interim amplifier sizes and
+2,529 um2 on the final ones. Running the metal2 tracks over the devices, raising the small transistors over
+their own gate tracks, crossing each input pair over two rows, splitting the folding cascodes into two fingers
+and merging wells of the same net brought it to 2,440 um2. The failures met while drawing, each from the
+sign-off's DRC or LVS of ``signoff/pixel.toml``:
+
+- Resistor pin metal stopped 0.025 um short of the head metal (Magic metal1 spacing). The pins now overlap the
+  heads.
+- PMOS gate contacts sat too close to the P+ diffusion (licon.9), with too little local-interconnect
+  enclosure (li.5) and poly endcap (poly.8). The contacts moved 0.24 um off the diffusion.
+- Every string ended at the wrong head, because an even-length string ends at the bottom head. LVS showed
+  broken strings until the parity was fixed.
+- ``inject_n``, ``steer`` and ``steer_n`` are both gate and strip nets in their rows, and opened in LVS until
+  each got a spine joining its two tracks.
+- A local spine under the compensation capacitor's plate shorted ``inject_n`` to the zero node. Every spine
+  now runs left of the capacitor, whose place is computed from them.
+- Metal3 notches, via2 spacing, wide-metal spacing and capm.11 failed until the spines were drawn 0.38 um wide,
+  the metal2 tracks at a 0.42 um pitch and each plate 1.34 um from other nets' metal3.
+- Wells 1.27 um apart and taps more than 15 um away failed DRC until the row placement pushed or joined the
+  wells and added taps.
+- The resistor implant came 0.525 um from N+ diffusion once the zero resistor moved to the left edge. The rows
+  now start at 1.45 um.
+- The ``q`` plate sat over the dummy track, 0.25 fF of coupling. The injection capacitor moved into the empty
+  end of the steering row, which leaves 1.6 aF.
+- Labels of inner nets landed on via1 and were lost. They now sit on bare metal2.
+
+The extraction adds 0.57 fF from ``inj`` to ``q`` and 73 fF from ``gate`` to the zero node outside the two
+capacitor devices, about 0.093 fF/um2 over each capacitor's area. That looks like metal4 over the metal3
+plate, which the capm plate between them shields, so it is probably counted twice. It is kept. The pixel's
+full-scale charge at tt reads 5.380 fC on the extraction against 5.092 fC on the schematic (``pixel`` bench).
+
 Charge amplifier at slow_cold
 -----------------------------
 
@@ -277,9 +312,9 @@ comes with it, and the target runs only the corners that it adds.
      - high
      - The largest code voltage, load step and charge of all, with pair B at its least drain room.
 
-The first corner has the same settings as slow_cold. The first record is below, from the schematic netlists
-in the run ``make crossings``, with the design before the amplifier is re-sized. The target takes 9.9 minutes on two cores (19 CPU minutes),
-of which the four ``row`` runs take 1.9 to 2.8 minutes each.
+The first corner has the same settings as slow_cold. The record below is from the run ``make crossings``
+on the final design: the drawn pixel from its extraction and the edge from its schematic. The target took
+18 minutes on a loaded machine (25 CPU minutes), of which the four ``row`` runs took 2 to 4 minutes each.
 
 .. list-table::
    :header-rows: 1
@@ -292,16 +327,16 @@ of which the four ``row`` runs take 1.9 to 2.8 minutes each.
      - fast, passives high
    * - Near-to-far error (``row``)
      - at most 0.5%
-     - 0.032%
-     - 0.171%
-     - 0.032%
-     - 0.124%
+     - 0.019%
+     - 0.294%
+     - 0.023%
+     - 0.223%
    * - Far full-scale charge (``row``)
      - 3.2 to 7.8 fC
-     - 6.696 fC
-     - 3.640 fC
-     - 3.400 fC
-     - 7.173 fC
+     - 7.008 fC
+     - 3.888 fC
+     - 3.635 fC
+     - 7.501 fC
    * - Code voltage at code 255 (``dac``)
      - no row
      - 325.6 mV
@@ -334,45 +369,51 @@ of which the four ``row`` runs take 1.9 to 2.8 minutes each.
      - 0
    * - Pass source movement for 10 mV of ground sense (``pixel``)
      - 9.8 to 10.2 mV
-     - 10.02 mV
-     - 9.94 mV
-     - 10.02 mV
-     - 9.94 mV
-   * - Phase margin (``loop``)
+     - 10.00 mV
+     - 9.86 mV
+     - 10.00 mV
+     - 9.86 mV
+   * - Phase margin, near and far pixel (``loop``)
      - at least 55 deg
-     - 73.4 deg
-     - 62.1 deg
-     - 62.8 deg
-     - 71.8 deg
+     - 73.7 deg
+     - 72.5 deg
+     - 69.4 deg
+     - 75.9 deg
    * - Injection-node noise (``noise``)
      - at most 400 uVrms
-     - 253.8 uVrms
-     - 258.5 uVrms
-     - FAILED
-     - 285.2 uVrms
+     - 207.3 uVrms
+     - 225.7 uVrms
+     - 201.5 uVrms
+     - 234.2 uVrms
    * - Masked-pixel charge, run at 70 C (``mask``)
      - at most 0.25 LSB
-     - 6.3e-7 LSB
-     - 2.0e-8 LSB
-     - 1.3e-6 LSB
-     - 4.3e-8 LSB
+     - 7.3e-7 LSB
+     - 8.5e-7 LSB
+     - 8.2e-7 LSB
+     - 7.8e-7 LSB
    * - Pixel power at code 0 (``power``)
      - 10 uW at typical only
-     - 6.26 uW
-     - 6.05 uW
-     - 6.27 uW
-     - 6.05 uW
-   * - Least pixel margin beyond saturation (``headroom``)
+     - 5.92 uW
+     - 5.95 uW
+     - 5.92 uW
+     - 5.95 uW
+   * - Far amplifier bias against the near one (``headroom``)
+     - at least 50%
+     - 77.7%
+     - 81.1%
+     - 77.7%
+     - 81.1%
+   * - Least margin beyond saturation in the far pixel (``headroom``)
      - no row
-     - 76 mV (load mirror)
-     - 53 mV (pair B)
-     - FAILED
-     - 53 mV (pair B)
+     - 69 mV (load mirror)
+     - 53 mV (load mirror)
+     - 69 mV (load mirror)
+     - 53 mV (load mirror)
    * - Steering device margin (``headroom``)
-     - 50 mV budget
+     - at least 50 mV
      - 227 mV
      - 254 mV
-     - FAILED
+     - 365 mV
      - 108 mV
    * - Unit-cell output switch margin (``dac``)
      - no row
@@ -381,25 +422,26 @@ of which the four ``row`` runs take 1.9 to 2.8 minutes each.
      - 391 mV
      - -9 mV
 
-No row is missed at a crossing where the specification sets it. ``signoff sim`` also prints a verdict for the
-typical-only rows (the full-scale charge of 4.9 to 5.4 fC and the pixel power), and the table marks those as
-not judged. The record still has three findings:
+No row is missed at a crossing where the specification sets it. ``signoff sim`` also judges the
+typical-only rows at every corner it runs, so the full-scale charge of 4.9 to 5.4 fC reads as missed at each
+crossing, which is expected and not a finding. The record has these findings:
 
-- The ``headroom`` run at ``crossing_slow_rc_low`` stops with ``Error:`` before printing any margin. The
-  bench drives its code line with 132.5 uA into one unit, which gives 249.8 mV with the poly low and cold,
-  and its check stops below 250 mV. The ``dac`` bench gives 245.5 mV at the same corner, so the check also
-  rejects the true code voltage there. The bench's check must allow the kit's low resistor corner.
-- The ``noise`` run at ``crossing_slow_rc_low`` stops with ``Error:``: the parked noise is 52.9 uVrms, under
-  the bench's thermal floor of 54.9 uVrms (40 kOhm over the full 5 MHz at 273 K). The load string is about
-  41.6 kOhm there, and at every crossing the parked noise is 94 to 96% of the string's full-band thermal
-  noise, which fits the injection node's own pole cutting off part of the band. The floor is too close to
-  the low resistor corner. The total printed before the error, 229.9 uVrms, is the lowest of all corners.
+- The first record, on the design before the amplifier was re-sized, stopped the ``headroom`` and ``noise``
+  runs at ``crossing_slow_rc_low`` with ``Error:``. The headroom bench's code-voltage check stopped below
+  250 mV, which the true code voltage of 245.5 mV at that corner also fails, and the noise bench's thermal
+  floor (40 kOhm over the full band at 273 K, 54.9 uVrms) sat above the parked noise of 52.9 uVrms with the
+  poly low. The headroom check now stops below 200 mV, and the noise floor is the full-band noise of 25 kOhm.
 - The unit cell's output switch leaves saturation by 9 mV at ``crossing_fast_rc_high``. Its gate is at
-  ground when on, so its source sits one low-threshold gate-source voltage above ground, least at ff and 70 C, while its
-  drain is the code node at its highest, 349.1 mV. The cascode below keeps 486 mV, so the cell still sets
-  its current. Its output resistance halves to 58 GOhm and the code error stays at 0.002 LSB. The sign-off
-  corners do not show it: fast_hot keeps 114 mV, with its resistors low and 1.98 V on the n-well raising
-  the switch's threshold.
+  ground when on, so its source sits one low-threshold gate-source voltage above ground, least at ff and
+  70 C, while its drain is the code node at its highest, 349.1 mV. The cascode below keeps 486 mV, so the
+  cell still sets its current, its output resistance halves to 58 GOhm and the code error stays at
+  0.002 LSB. No row depends on it, so it is recorded here and not held by a row. The sign-off corners do not
+  show it, since fast_hot keeps 114 mV with its resistors low.
+- The far full-scale charge reaches 7.50 fC at ``crossing_fast_rc_high``, 4% under the 7.8 fC limit, with
+  the extraction's extra 0.57 fF across the injection capacitor.
+- The steering device keeps only 108 mV at ``crossing_fast_rc_high``, where the high poly puts the load's
+  drop at its largest at the lowest supply. The project's row steer_load_headroom holds 50 mV at 1.62 V at
+  every sign-off corner.
 
-The thinnest margins that hold are pair B of the far pixel at 53 mV and its load mirror at 61 mV at both
-ff crossings, and the steering device at 108 mV at ``crossing_fast_rc_high``.
+The thinnest margins that hold are the far pixel's load mirror at 53 mV at both ff crossings, pair B at
+70 mV there, and the near-to-far error of 0.29% at ``crossing_fast_hot``.

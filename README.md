@@ -30,23 +30,28 @@ degeneration and the load track each other over process and temperature.
 ## Quick start
 
 ```
-make row      # set up, build the netlists from source, run the whole row at typical
+make row      # set up, build the netlists and the pixel layout from source, run the whole row at typical
 make test     # the project's tests
 ```
 
-`make row` prints the near and far full-scale charges and their error, with and without compensation. Set
-`CORNER=slow_cold` or `CORNER=fast_hot` for the other corners. The tools come with the machine: ngspice,
-Yosys, Icarus Verilog, OpenROAD with its flow scripts, the SKY130 kit under `$PDK_ROOT`, and `signoff`.
+`make row` prints the near and far full-scale charges and their error, with and without compensation, with
+the drawn pixel simulated from its extraction. Set `CORNER=slow_cold` or `CORNER=fast_hot` for the other
+corners. The tools come with the machine: ngspice, Magic, netgen, KLayout, Yosys, Icarus Verilog, OpenROAD
+with its flow scripts, the SKY130 kit under `$PDK_ROOT`, and `signoff`.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification over the corners and
-mismatch samples. `make signoff` (or `signoff run signoff/aboline.toml`) runs it whole. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
-with its reason and best figure. Today `signoff/aboline.toml` judges the schematic netlists, and its last run
-in CI ended SIGNOFF PASS. The pixel core is not drawn yet, so the rows that bind on the extracted core have no
-configuration of kind analog to judge them. Those parts stand in `signoff/pending` and the injector is not
-signed off until they exist and pass.
+mismatch samples. `make signoff` runs it whole on both configurations, after building the layout:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/aboline.toml` | models | every row of the specification on the whole row, with the drawn pixel simulated from its extraction and the edge from its schematic |
+| `signoff/pixel.toml` | analog | the drawn pixel core alone: DRC in Magic and KLayout, LVS, the masked-charge row on the extraction and the core's area |
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, with its reason and best figure. The sign-off builds nothing, so you run `make layout`
+before `signoff run signoff/pixel.toml`.
 
 ## Results
 
@@ -92,8 +97,17 @@ The plots come from `make model-plots`, which reads the parameters of `signoff s
 | Amplifier | `cells/dda.spice` | vdd ground vbamp code src gsense sense out |
 | Pass stage | `cells/pass_stage.spice` | d g s ground |
 | Pulser | `cells/pulser.spice` | vdd ground inject mask d inj q |
-| Pixel (level) | `cells/pixel.spice` | vdd ground gsense code sense vbamp inject mask q |
+| Pixel (level, drawn by `layout/pixel.tcl`) | `cells/pixel.spice` | vdd ground gsense code sense vbamp inject mask q |
 | Code register and logic top | `rtl/code_register.sv`, `rtl/code_logic.sv` | clock reset_n load code_in[7:0] on[254:0] on_n[254:0] |
+
+The pixel core (`dda`, `pass_stage` and `pulser`) is drawn as one cell, `pixel`, by `layout/pixel.tcl`, which
+`make layout` runs into `build/layout`. Each input pair is common-centroid over two rows, the tail mirrors sit
+side by side, the load and dummy strings are interleaved, and every resistor is the same 0.69 um wide unit.
+The compensation capacitor sits over the amplifier, and the injection capacitor sits at the far end of the
+steering row, away from the inject line and the steering logic. Inner nets `src`, `gate`, `d` and `inj` are
+labelled, so benches probe them on the extraction as on the schematic.
+
+![Drawn pixel core, 52.15 um by 46.12 um](doc/pixel_layout.png)
 
 A ground port is named `ground` because ngspice treats a node called `gnd` as its global node 0. The code
 bits drive the decoder at 0 and vdd through 1 kOhm. The reference takes 1 uA into `iref` from the bench.
@@ -101,7 +115,8 @@ A unit cell's `on` line is high when its current goes to the code node.
 
 ## Benches
 
-Each bench is a plain ngspice deck under `benches/`, run through `signoff`:
+Each bench is a plain ngspice deck under `benches/`, run through `signoff`, which supplies the kit, corner,
+supply and cells (the drawn pixel from its extraction):
 
 ```
 signoff sim signoff/aboline.toml BENCH --corner tt        # one bench at one corner
@@ -111,13 +126,13 @@ signoff sim signoff/aboline.toml pixel --samples 0        # skip the mismatch sa
 | Bench | What it runs | Figures |
 |---|---|---|
 | `row`, `row_uncompensated` | the whole row at code 255, one inject edge | near and far full-scale charge, near_far_error_pct, far ground rise, kit devices |
-| `inl` | the whole row, all 256 codes stepped in one transient | far_inl_lsb |
+| `inl` | the whole row with its stand-ins merged, all 256 codes stepped in one transient | far_inl_lsb |
 | `noise` | edge DAC, reference and one pixel at code 16, .noise in both steering states | inj_noise_uvrms |
 | `pixel` | one pixel at code 255 | fs_charge_fc, gsense_follow_mv |
 | `mask` | a masked and an enabled pixel at code 255 | masked_charge_lsb |
-| `loop` | far pixel at its true bias, loop broken at pair A's src input, codes 0, 16, 255, both steering states | phase_margin_deg |
+| `loop` (command `scripts/loop_bench.py`) | near pixel at full bias and far pixel at its true bias, codes 0, 16, 255, both steering states, loop opened at pair A's src input inside the pixel's own netlist | phase_margin_deg |
 | `power` | one pixel at code 0 | pixel_power_uw |
-| `headroom` | far pixel at code 255, slow devices | margins beyond saturation |
+| `headroom` | far pixel at code 255 from the schematic leaves, at the lowest supply | margins beyond saturation, far bias, tail ratio |
 | `dac`, `unary`, `decoder` | edge DAC, 64 unit cells, decoder in .op, .dc and .tran | code error, pedestal, unit spread, decoder errors |
 | `model` | block runs, the model and its own whole-row transient | far_fs_error_pct |
 | `logic`, `flow` | Icarus bench and reset test; OpenROAD flow of the code logic | failures, unknown outputs, slack, violations |
@@ -130,6 +145,8 @@ has settled. A bench that sets a code also runs operating points at code 0 and c
 The row generator `scripts/gen_row.py` writes `benches/parts/row_netlist.spice` and
 `benches/parts/row_uncompensated_netlist.spice`: 64 supply and 64 ground segments of 1.5 Ohm, 64-segment RC
 estimates on the code, sense, bias and inject lines, complete near and far pixels, and 62 lumped stand-ins.
+For the INL it writes `benches/parts/row_inl_netlist.spice`, in which the stand-ins are merged into 31 copies
+at each of pixels 32 and 33, which keeps the far drop and takes 240 kit devices out of the deck.
 Each stand-in draws the near pixel's current through a bench source that copies the near pixel's gate-to-ground
 voltage, and the amplifier current through a PMOS gated by `vbamp`.
 
@@ -153,7 +170,11 @@ current at the far end.
 | `make test` | the pytest suite |
 | `make logic-test`, `make flow` | the logic benches and the OpenROAD flow |
 | `make model-plots` | the model's plots, after a model run at typical |
-| `make signoff` | the whole sign-off |
+| `make layout` | draw the pixel core with Magic into `build/layout` (`.mag`, `.gds`, `.ext`) |
+| `make layout-picture` | redraw `doc/pixel_layout.png` from the built GDS with KLayout |
+| `make crossings` | the short benches at the crossings of the ranges, outside CI (about 10 minutes on two cores) |
+| `make signoff` | the whole sign-off, both configurations |
 
-Open items, with their reasons and best figures, are in `signoff/pending`. Design failures and run times are in
-`doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
+Open items, with their reasons and best figures, are in `signoff/pending`. Design failures, run times and the
+crossing runs are in `doc/design_notes.rst`, and the review of the plan and of the landed row in
+`doc/design_review.rst`.
