@@ -26,8 +26,9 @@ Plan
        and the far charge comes out 21% low, twice the error without compensation.
      - high
      - The amplifier output rises with (code - src) + (gsense - sense), so pair B takes gsense and sense.
-     - ``pixel`` bench sign test, the project's row gsense_follow (raise gsense 10 mV, the pass source must
-       follow within 0.2 mV); planted fault ``pair_b_swapped``; ``row`` near_far_error
+     - ``pixel`` bench sign test on the extracted pixel, the project's row gsense_follow (raise gsense 10 mV,
+       the pass source must follow within 0.2 mV); planted faults ``pair_b_swapped`` (caught by that row)
+       and ``pair_b_drains_swapped`` (caught by LVS); ``row`` near_far_error
    * - 2
      - ngspice's d_cosim holds its outputs at zero while the time is zero. In .op, .dc, .ac and .noise every
        steering line is then 0 V, both devices of each cell conduct, and the code node sits near 155 mV at
@@ -44,7 +45,7 @@ Plan
      - medium
      - The degeneration and the pass-device body return to gnd inside the cell. gsense reaches only pair B's
        gate, and the row ties it.
-     - ``row_uncompensated`` (uncompensated_error); LVS of the drawn pixel (pending)
+     - ``row_uncompensated`` (uncompensated_error); LVS of the drawn pixel (``signoff/pixel.toml``)
    * - 4
      - A pedestal that scales with the gain select gives 4.6 mV at low gain, 2.3 sigma of a 2 mV offset, so
        about 1.5 pixels a row inject nothing at code 0, a 4 LSB INL error that no binding row sees.
@@ -89,16 +90,17 @@ Plan
      - high
      - Every bench measures charge as the integral of the total current leaving ``q`` into the charge
        amplifier, through a 0 V bench ammeter. The masked row must also run on the extracted pixel.
-     - ``mask``, ``pixel`` and ``row`` benches; ``mask`` on the extracted pixel (pending until the layout
-       exists)
+     - ``mask``, ``pixel`` and ``row`` benches, all on the extracted pixel; masked_charge in
+       ``signoff/pixel.toml`` at every corner
    * - 10
      - The 0.5% near-to-far limit binds on the extracted core, but a configuration that judges the drawn pixel
        alone never sees the 42 mV across each input pair. A layout that unbalances the tails by 5% gives 0.6%
        in the row while every single-pixel figure passes.
      - high
-     - The analog configuration of the drawn pixel must also run the ``row`` bench with the extracted netlist
-       as the near and the far pixel, and hold near_far_error there at every corner.
-     - Pending until the layout exists
+     - The drawn pixel has its layout key in ``signoff/aboline.toml``, so the ``row`` bench runs the extracted
+       netlist as the near and the far pixel and holds near_far_error there at every corner. The analog
+       configuration judges the drawing itself.
+     - near_far_error (``row`` bench, extracted near and far pixels, every corner)
 
 Landed row
 ----------
