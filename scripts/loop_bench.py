@@ -105,8 +105,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except bench.BenchError as error:
-        print(f"Error: {error}", flush=True)
-        sys.exit(1)
+    bench.run(main)

@@ -323,9 +323,14 @@ def main():
     return 0
 
 
-if __name__ == "__main__":
+def run(entry):
+    """Run a command bench, turning a bench error into an Error: line and a failed exit."""
     try:
-        sys.exit(main())
+        sys.exit(entry())
     except BenchError as error:
         print(f"Error: {error}", flush=True)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run(main)
