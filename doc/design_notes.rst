@@ -235,20 +235,20 @@ and gsense together gave 6.0%, and only the second reproduced the row. The model
 Run times
 ---------
 
-Measured on this machine, one ngspice thread a run, schematic netlists:
+Measured on this machine, one ngspice thread a run, with the drawn pixel from its extraction:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Run
      - Kit devices
      - CPU time
-   * - ``row``, one corner
+   * - ``row``, one corner, KLU
      - 1,494
-     - 60 to 100 s (20 s of it expanding the kit devices)
-   * - ``inl``, one sample
-     - 1,494
-     - 6.5 min
+     - 114 s at tt (about 20 s of it expanding the kit devices)
+   * - ``inl``, one sample, KLU, bypass and merged stand-ins
+     - 1,254
+     - 4.9 min at fast_hot
    * - ``model``, one corner
      - up to 1,494 a deck
      - 2 to 3.5 min
@@ -257,13 +257,25 @@ Measured on this machine, one ngspice thread a run, schematic netlists:
      - 10 s
    * - ``pixel``, ``loop``, ``mask``, ``power``, ``noise``
      - 94 to 1,150
-     - 2 to 12 s
+     - 2 to 12 s, ``noise`` 90 to 120 s
    * - ``decoder``
      - 0
      - 6 s
    * - ``flow`` (4 cores)
      - 1,225 cells
      - 195 s wall
+   * - ``make layout``
+     - 88 devices drawn
+     - 0.8 s
+   * - ``signoff run signoff/pixel.toml``
+     - 
+     - 18 s wall, 30 s of CPU
+   * - ``signoff run signoff/aboline.toml``
+     - 
+     - 34 minutes wall on 8 cores, 189 CPU minutes
+   * - ``make crossings``
+     - 
+     - 18 minutes wall, 25 CPU minutes
 
 Crossings of the ranges
 -----------------------

@@ -55,32 +55,43 @@ before `signoff run signoff/pixel.toml`.
 
 ## Results
 
-Every figure below is from the schematic netlists, with junction areas and estimated wire loads, in the run
-named beside it. `signoff run` means `signoff run signoff/aboline.toml` as `.ci/run` calls it: every row at
-the typical, slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, low)
-corners, with fixed-seed mismatch samples where a row asks for them. No block is drawn yet, so no figure comes
-from an extracted layout.
+Every figure below is from the run `signoff run signoff/aboline.toml` as `.ci/run` calls it, on the final
+design: every row at the typical, slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot
+(ff, 1.98 V, 70 C, low) corners, with fixed-seed mismatch samples where a row asks for them. The drawn pixel
+core is simulated from its extraction (capacitance only) in every bench that includes it: the row's near and
+far pixels, `pixel`, `mask`, `noise`, `power`, `loop` and `model`. The edge (reference, unit cells, code
+resistor and decoder) is simulated from its schematic with junction areas and estimated wire loads, and so is
+the amplifier in the `headroom` bench, which probes its devices. The Source column says which.
 
-| Row | Limit | tt | slow_cold | fast_hot | Run |
+| Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Near-to-far error in full-scale charge | at most 0.5% | 0.020% | 0.032% | 0.175% | `signoff run` |
-| Same row without compensation | at least 8% (reference case) | 13.07% | | | `signoff run` |
-| Far-pixel full-scale charge | 4.9 to 5.4 fC at tt, 3.2 to 7.8 fC | 5.051 fC | 6.746 fC | 3.647 fC | `signoff run` |
-| Pixel-to-pixel sigma of full-scale charge, 30 samples | at most 2% | 0.71% | | | `signoff run` |
-| Far-pixel INL, 10 samples | at most 1 LSB (stretch 0.5) | | 0.12 LSB | 0.28 LSB | `signoff run`, worst sample |
-| Injection-node noise at code 16, 1 kHz to 5 MHz (.noise estimate, both steering states) | at most 400 uVrms (stretch 300) | 254 uVrms | 255 uVrms | 258 uVrms | `signoff run` |
-| Masked-pixel charge at code 255, 70 C | at most 0.25 LSB | 1.3e-7 LSB | 4.6e-7 LSB | 3.5e-7 LSB | `signoff run` |
-| Amplifier phase margin, least of codes 0, 16, 255 and both steering states | at least 55 deg | 67.7 deg | 73.4 deg | 62.1 deg | `signoff run` |
-| Pixel power at code 0 | at most 10 uW | 6.83 uW | | | `signoff run` |
-| Pass source movement for 10 mV of ground sense | 9.8 to 10.2 mV (the project's own) | 10.01 mV | 10.02 mV | 9.94 mV | `signoff run` |
-| Model against its own row, far full-scale charge | at most 1% | 0.003% | 0.0003% | 0.011% | `signoff sim signoff/aboline.toml model` at each corner |
-| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | `signoff run` |
-| Routed code logic: setup and hold slack, DRC and antenna violations | at least 0 ns, 0 | 32.97 ns, 0.174 ns, 0, 0 | | | `signoff run` (flow) |
+| Near-to-far error in full-scale charge | at most 0.5% | 0.008% | 0.019% | 0.294% | extracted pixel, schematic edge |
+| Same row without compensation | at least 8% (reference case) | 12.91% | | | extracted pixel, schematic edge |
+| Far-pixel full-scale charge | 4.9 to 5.4 fC at tt, 3.2 to 7.8 fC | 5.337 fC | 7.008 fC | 3.927 fC | extracted pixel, schematic edge |
+| Pixel-to-pixel sigma of full-scale charge, 30 samples | at most 2% | 1.50% | | | extracted |
+| Far-pixel INL, 10 samples, worst sample | at most 1 LSB (stretch 0.5) | | 0.45 LSB | 0.52 LSB | extracted pixel, schematic edge |
+| Injection-node noise at code 16, 1 kHz to 5 MHz (.noise estimate, both steering states) | at most 400 uVrms (stretch 300) | 217 uVrms | 207 uVrms | 226 uVrms | extracted pixel, schematic edge |
+| Masked-pixel charge at code 255, 70 C | at most 0.25 LSB | 3.9e-7 LSB | 7.3e-7 LSB | 7.4e-7 LSB | extracted |
+| Amplifier phase margin, least of near and far pixel, codes 0, 16, 255, both steering states | at least 55 deg | 72.8 deg | 73.7 deg | 72.4 deg | extracted |
+| Pixel power at code 0 | at most 10 uW | 6.60 uW | | | extracted |
+| Model against its own row, far full-scale charge | at most 1% | 0.023% | 0.015% | 0.033% | model against extracted pixel, schematic edge |
+| Pass source movement for 10 mV of ground sense (the project's own) | 9.8 to 10.2 mV | 9.99 mV | 10.00 mV | 9.86 mV | extracted |
+| Far amplifier bias against the near one's (the project's own) | at least 50% | 79.2% | 77.7% | 81.1% | schematic |
+| Least of pair A's tail, pass device and steering pair beyond saturation, at 1.62 V (the project's own) | at least 50 mV | 211 mV | 160 mV | 254 mV | schematic |
+| Pass gate below the far pixel's local supply, at 1.62 V (the project's own) | at least 200 mV | 578 mV | 505 mV | 660 mV | schematic |
+| Tail B against tail A current, far pixel (the project's own) | at most 2% | 0.004% | 0.016% | 0.001% | schematic |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
+| Routed code logic: setup and hold slack, DRC and antenna violations | at least 0 ns, 0 | 32.97 ns, 0.174 ns, 0, 0 | | | routed netlist |
 
-The pixel sigma row is judged at the typical corner. The masked pixel's charge is only what the schematic can
-show: coupling from the inject line into `q` appears once the pixel is drawn and extracted.
+The stretch INL row of 0.5 LSB is missed by one sample of ten at fast_hot (0.524 LSB) and gates nothing. The
+pixel sigma row is judged at the typical corner. The drawn core, judged by `signoff run signoff/pixel.toml`,
+takes 2,440 um2 against the project's own limit of 2,500 um2, with no DRC error in Magic or KLayout, an LVS
+match and a masked-pixel charge of at most 7.4e-7 LSB at 70 C. The extraction adds 0.57 fF from `inj` to `q`
+beside the 10 fF capacitor, which raises every charge by about 5.7% over the schematic (see the design notes).
+The crossings of the ranges are recorded in the design notes from `make crossings`.
 
-The plots come from `make model-plots`, which reads the parameters of `signoff sim signoff/aboline.toml model --corner tt`:
+The plots come from `make model-plots`, here run on the parameters of the model bench at tt in the run above
+(`build/signoff/aboline/spec/model/tt/model_parameters.json`):
 
 ![Far-minus-near charge error against code](doc/model_far_near_error.png)
 ![Full-scale charge against supply](doc/model_supply_sweep.png)
