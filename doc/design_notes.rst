@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each entry records a failure met while designing, its cause and the fix. Every figure here is from the
-schematic netlists, from ``signoff sim signoff/aboline.toml BENCH --corner C`` on the bench that the entry
-names, at the typical corner unless a corner is named, and with the design as it stood when the failure was
-met. Figures of the finished design are in the README's results table.
+Each entry records a failure met while designing, its cause and the fix. Every figure here is from
+``signoff sim signoff/aboline.toml BENCH --corner C`` on the bench that the entry names, at the typical corner
+unless a corner is named, and with the design as it stood when the failure was met. Figures are from the
+schematic netlists unless the entry says that they come from the extraction of the drawn pixel, as those of
+the drawing and of the crossings do. Figures of the finished design are in the README's results table.
 
 Ground port named ``gnd``
 -------------------------
