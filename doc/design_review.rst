@@ -152,9 +152,12 @@ Each case below was shown by a simulation of the landed netlists at one corner o
        sample timed out. Each code change costs about 40 time points whatever the dwell, and the XSPICE
        decoder resets ``trtol`` to 1.
      - budget
-     - The INL bench runs KLU and a row whose 62 stand-ins are merged into two groups with the same far drop.
-       A shorter dwell saves no time and leaves the far pixel unsettled.
-     - Run times in the design notes; far_inl at slow_cold and fast_hot
+     - The INL bench runs KLU with device bypass, on a row whose 62 stand-ins are merged into two groups with
+       the same far drop, and samples each code at the end of its step. A shorter dwell saves no time and
+       leaves the far pixel unsettled. One sample now takes 4.9 CPU minutes at fast_hot, still over the
+       2-minute budget, so the budget stands in ``signoff/pending``.
+     - Run times in the design notes; far_inl at slow_cold and fast_hot; ``inl_run_time`` in
+       ``signoff/pending``
    * - 16
      - This table named a tail cascode and a printed tail ratio that did not exist and called the model
        unbuilt.
