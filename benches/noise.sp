@@ -2,7 +2,7 @@
 .include cells/code_decoder.spice
 .include cells/dac_array.spice
 .include cells/pixel.spice
-.include benches/parts/edge.spice
+.include cells/edge.spice
 .include benches/parts/charge_amp.spice
 
 * edge supply, reference current and gain select

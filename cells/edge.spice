@@ -1,6 +1,6 @@
 * Edge DAC
 
-* The deck brings dac_array and code_decoder, since an include here would define them twice.
+* The generated code_decoder and dac_array sit beside this file in cells/, and a deck includes all three.
 
 .subckt edge vdd ground iref hg code0 code1 code2 code3 code4 code5 code6 code7 code sense vbamp
 
