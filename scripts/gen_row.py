@@ -69,7 +69,7 @@ def write_row(compensated, amp_width, gate_node, root=ROOT, lumped=False):
     for index, label in ((1, "near"), (PIXELS, "far")):
         gsense = ground(index) if compensated else f"sense_{index}"
         lines.append(f"x{label} {supply(index)} {ground(index)} {gsense} code_{index} sense_{index} "
-                     f"vbamp_{index} inject_{index} {ground(index)} q_{label} pixel")
+                     f"vbamp_{index} inject_{index} mask_{label} q_{label} pixel")
 
     lines.append("* lumped stand-ins")
     lines.append("* The controlled source copies the near pixel's gate-to-ground voltage, standing in")

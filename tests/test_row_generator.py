@@ -98,3 +98,11 @@ def test_generator_without_pass_device_fails(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "no NMOS pass device" in result.stderr
+
+
+def test_complete_pixels_have_mask_nodes():
+    print("checking the mask pins of the complete pixels")
+    lines = gen_row.write_row(True, 3.0, "gate")
+    for label in ("near", "far"):
+        pins = next(line for line in lines if line.startswith(f"x{label} ")).split()
+        assert pins[8] == f"mask_{label}"

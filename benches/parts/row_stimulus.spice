@@ -19,6 +19,12 @@ xedge vdd 0 iref hg code0 code1 code2 code3 code4 code5 code6 code7 code sense v
 vinject inject_drive 0 pulse(0 {vdd} 200n 1n 1n 5u 10u)
 rinject inject_drive inject 1k
 
+* mask pins of the complete pixels, low through 1 kOhm from their own ground
+vmask_near mask_near_drive grow_1 0
+rmask_near mask_near_drive mask_near 1k
+vmask_far mask_far_drive grow_64 0
+rmask_far mask_far_drive mask_far 1k
+
 * front ends, each behind a 0 V ammeter on q
 vfrontend frontend 0 {vdd}
 vq_near q_near q_near_in 0
