@@ -74,5 +74,12 @@ echo "far_inl_lsb = $&far_inl_lsb"
 if slope <= 0
   echo "Error: the far pixel's current does not rise with the code"
 end
+
+* write every code's voltages into the run folder
+* The code vectors are shorter than the time scale, so they are given their own scale before wrdata.
+setscale codes
+set wr_singlescale
+set wr_vecnames
+wrdata inl_codes.dat far_volts code_volts
 .endc
 .end

@@ -29,12 +29,21 @@ option sparse
 
 * integrate the inj noise with the current parked, then steered
 let slot = 0
+set steering = parked
+set wr_singlescale
+set wr_vecnames
 foreach inject_level 0 $&vdd_level
   alter vinject dc = $inject_level
   noise v(xpixel.inj) vsupply dec 20 1k 5meg
   let total = onoise_total
   set noise_total$&slot = "$&total"
   let slot = slot + 1
+
+  * write the spectrum into the run folder, from the plot before the totals
+  setplot previous
+  wrdata inj_noise_{$steering}.dat onoise_spectrum
+  setplot next
+  set steering = steered
 end
 
 let parked_uv = 1e6 * $noise_total0
