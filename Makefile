@@ -12,7 +12,7 @@ GENERATED := cells/code_decoder.spice cells/dac_array.spice \
 	benches/parts/row_netlist.spice benches/parts/row_uncompensated_netlist.spice \
 	benches/parts/row_inl_netlist.spice
 
-.PHONY: setup netlists decoder dac-array row-netlists check-generated test row logic-test flow model-plots signoff \
+.PHONY: setup netlists decoder dac-array row-netlists check-generated test row logic-test flow datasheet-plots signoff \
 	layout layout-picture crossings clean
 
 # Python tools for scripts and tests
@@ -53,8 +53,13 @@ logic-test:
 flow:
 	$(PYTHON_BASE) scripts/run_flow.py
 
-model-plots: setup
-	$(PYTHON) scripts/model_plots.py
+# Datasheet plots from a finished sign-off run
+# Pass --bench BENCH=FOLDER in DATASHEET_FLAGS to take one bench from another run.
+DATASHEET_RUN ?= build/signoff/aboline/spec
+DATASHEET_FLAGS ?=
+
+datasheet-plots: setup
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN) $(DATASHEET_FLAGS)
 
 signoff: netlists layout
 	signoff run $(CONFIG)

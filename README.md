@@ -90,11 +90,36 @@ match and a masked-pixel charge of at most 7.4e-7 LSB at 70 C. The extraction ad
 beside the 10 fF capacitor, which raises every charge by about 5.7% over the schematic (see the design notes).
 The crossings of the ranges are recorded in the design notes from `make crossings`.
 
-The plots come from `make model-plots`, here run on the parameters of the model bench at tt in the run above
-(`build/signoff/aboline/spec/model/tt/model_parameters.json`):
+### Datasheet plots
 
-![Far-minus-near charge error against code](doc/model_far_near_error.png)
-![Full-scale charge against supply](doc/model_supply_sweep.png)
+`make datasheet-plots` draws the plots below into `doc/` from the spec folder of a finished sign-off run
+(`DATASHEET_RUN`, default `build/signoff/aboline/spec`). The line under each plot names the command that made
+its runs, the corners, and whether it comes from the schematic edge with the extracted pixel or from the
+model. The script stops with `Error:` when an input is missing or cannot be read. To take one bench from
+another folder, such as a `signoff sim` run, you pass for example
+`DATASHEET_FLAGS="--bench noise=build/signoff/aboline.sim.noise/spec/noise"`.
+
+| Plot | Source | Corners |
+|---|---|---|
+| `doc/charge_vs_code.png` | `inl` bench, `inl_codes.dat` of every run: far-pixel charge, INL and DNL against code | slow_cold, fast_hot |
+| `doc/fs_charge_spread.png` | `pixel` bench, fs_charge_fc of every mismatch sample | tt |
+| `doc/near_far_position.png` | model at code 255 against pixel position, with the `row` bench's near and far pixels | tt, slow_cold, fast_hot |
+| `doc/charge_vs_supply.png` | model far pixel from 1.62 to 1.98 V, with the `row` bench's far pixel at its corner supply | tt, slow_cold, fast_hot |
+| `doc/inj_noise_density.png` | `noise` bench, `inj_noise_parked.dat` and `inj_noise_steered.dat`: density at `inj`, code 16 | tt, slow_cold, fast_hot |
+
+The INL bench measures the far pixel's degeneration voltage, so the charge axis of `charge_vs_code.png` is
+that voltage times the model's charge gain at the same corner (about 18 fC/V at tt). INL and DNL are taken
+against the least-squares line through all 256 codes, as far_inl_lsb is, and the script stops when the two
+disagree by more than 0.01 LSB. The model curves use `model_parameters.json` from the model bench at each
+corner, or the bench's `supply_sweep.csv` when it has written one. In this revision `charge_vs_code.png` and
+`inj_noise_density.png` come from `signoff sim` runs of the `inl` (without mismatch) and `noise` benches at
+each corner, because the last full run predates the files that these benches now write.
+
+![Far-pixel charge, INL and DNL against code](doc/charge_vs_code.png)
+![Spread of one-pixel full-scale charge at tt](doc/fs_charge_spread.png)
+![Near-to-far error against pixel position](doc/near_far_position.png)
+![Far-pixel full-scale charge against supply](doc/charge_vs_supply.png)
+![Noise density at the injection node](doc/inj_noise_density.png)
 
 ## Blocks
 
@@ -180,7 +205,7 @@ current at the far end.
 | `make row` | the whole row, compensated and not, at `CORNER` (default tt) |
 | `make test` | the pytest suite |
 | `make logic-test`, `make flow` | the logic benches and the OpenROAD flow |
-| `make model-plots` | the model's plots, after a model run at typical |
+| `make datasheet-plots` | the datasheet plots in `doc/` from a finished sign-off run |
 | `make layout` | draw the pixel core with Magic into `build/layout` (`.mag`, `.gds`, `.ext`) |
 | `make layout-picture` | redraw `doc/pixel_layout.png` from the built GDS with KLayout |
 | `make crossings` | the short benches at the crossings of the ranges, outside CI (about 10 minutes on two cores) |
