@@ -28,13 +28,15 @@ xfront q_in out frontend 0 charge_amp
 option sparse
 
 * integrate the inj noise with the current parked, then steered
+* The sweep stops just past 5 MHz, because 20 points a decade from 1 kHz land at 4.47 and 5.01 MHz and a
+* stop at 5 MHz would leave the last band out.
 let slot = 0
 set steering = parked
 set wr_singlescale
 set wr_vecnames
 foreach inject_level 0 $&vdd_level
   alter vinject dc = $inject_level
-  noise v(xpixel.inj) vsupply dec 20 1k 5meg
+  noise v(xpixel.inj) vsupply dec 20 1k 5.02meg
   let total = onoise_total
   set noise_total$&slot = "$&total"
   let slot = slot + 1

@@ -233,6 +233,14 @@ rejection taken from the ground-sense test alone (gsense raised, the pixel groun
 common-mode part: at fast_hot with the first amplifier it gave 2.9% of leak, where raising the pixel's ground
 and gsense together gave 6.0%, and only the second reproduced the row. The model uses the common-mode run.
 
+Noise band
+----------
+
+The ``noise`` bench swept ``dec 20 1k 5meg``, whose last point is 4.47 MHz, so ngspice's total left out the
+band from 4.47 to 5 MHz, about 2% of the steered state's noise. This was found when the datasheet plot of the
+spectrum was checked against the bench's figure. The sweep now stops at 5.02 MHz, so its last point is
+5.01 MHz and the band is never short.
+
 Run times
 ---------
 
