@@ -130,9 +130,13 @@ Each case below was shown by a simulation of the landed netlists at one corner o
        local supply, whose drop follows the code, so a jump from code 0 to 255 puts 15.5 LSB into the far
        front end at tt.
      - high
-     - The code logic is to move to a newly loaded code one LSB per clock, with a gain change only at
-       code 0. That logic is later work and stands in ``signoff/pending``.
-     - A row bench of the logic's code sequence with the far pixel masked (pending)
+     - The code register moves to a newly loaded code one LSB per clock and changes the gain select only at
+       code 0, so each step switches one unit cell. A direct jump from 0 to 255 now puts about 11 LSB into
+       the far front end at tt on the extracted pixel, and one clock period of the register's sequence at
+       most 0.02 LSB.
+     - The project's row code_step_charge (``code_change`` bench, every corner: the register's own sequence
+       through the whole row with the far pixel masked and inject low, at most 0.25 LSB a clock period;
+       the bench prints the direct jump beside it); the ``logic`` bench checks the sequence
    * - 13
      - The loop bench ran only the far pixel, whose margin at fast_hot (62.1 deg) was not the worst. The near
        pixel at full bias had 59.9 deg.
