@@ -41,7 +41,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # Buffer ports with a plain buffer, since the stock choice here is a delay cell
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
-# Size the die for its 521 pins, which need about 710 um of edge; the cells fill an eighth of it
+# Size the die for its 532 pins, which need about 725 um of edge; the cells fill an eighth of it
 export DIE_AREA = 0 0 200 200
 export CORE_AREA = 10 10 190 190
 
@@ -55,7 +55,7 @@ create_clock -name clock -period {period} [get_ports clock]
 set_clock_uncertainty 0.25 [get_clocks clock]
 
 # Inputs and outputs
-set_input_delay {io_delay} -clock clock [get_ports {{load code_in[*]}}]
+set_input_delay {io_delay} -clock clock [get_ports {{load code_in[*] high_gain_in}}]
 set_output_delay {io_delay} -clock clock [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load {load} [all_outputs]
