@@ -10,9 +10,9 @@ CROSSING_BENCHES := dac unary decoder pixel loop headroom mask power noise row
 
 GENERATED := cells/code_decoder.spice cells/dac_array.spice \
 	benches/parts/row_netlist.spice benches/parts/row_uncompensated_netlist.spice \
-	benches/parts/row_inl_netlist.spice
+	benches/parts/row_inl_netlist.spice benches/parts/code_sequence.spice
 
-.PHONY: setup netlists decoder dac-array row-netlists check-generated test row logic-test flow model-plots signoff \
+.PHONY: setup netlists decoder dac-array row-netlists code-sequence check-generated test row logic-test flow model-plots signoff \
 	layout layout-picture crossings clean
 
 # Python tools for scripts and tests
@@ -33,7 +33,10 @@ dac-array: setup
 row-netlists: setup
 	$(PYTHON) scripts/gen_row.py
 
-netlists: decoder dac-array row-netlists
+code-sequence: setup
+	$(PYTHON) scripts/write_code_sequence.py
+
+netlists: decoder dac-array row-netlists code-sequence
 
 check-generated: netlists
 	git diff --exit-code -- $(GENERATED)

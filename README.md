@@ -109,7 +109,7 @@ The plots come from `make model-plots`, here run on the parameters of the model 
 | Pass stage | `cells/pass_stage.spice` | d g s ground |
 | Pulser | `cells/pulser.spice` | vdd ground inject mask d inj q |
 | Pixel (level, drawn by `layout/pixel.tcl`) | `cells/pixel.spice` | vdd ground gsense code sense vbamp inject mask q |
-| Code register and logic top | `rtl/code_register.sv`, `rtl/code_logic.sv` | clock reset_n load code_in[7:0] on[254:0] on_n[254:0] |
+| Code register and logic top | `rtl/code_register.sv`, `rtl/code_logic.sv` | clock reset_n load code_in[7:0] high_gain_in code[7:0] high_gain busy on[254:0] on_n[254:0] |
 
 The pixel core (`dda`, `pass_stage` and `pulser`) is drawn as one cell, `pixel`, by `layout/pixel.tcl`, which
 `make layout` runs into `build/layout`. Each input pair is common-centroid over two rows, the tail mirrors sit
@@ -123,6 +123,19 @@ labelled, so benches probe them on the extraction as on the schematic.
 A ground port is named `ground` because ngspice treats a node called `gnd` as its global node 0. The code
 bits drive the decoder at 0 and vdd through 1 kOhm. The reference takes 1 uA into `iref` from the bench.
 A unit cell's `on` line is high when its current goes to the code node.
+
+The code register never jumps. A load takes `code_in` and `high_gain_in` as its target, and from that edge
+on the code moves one LSB per clock toward the target, because every pixel's load and dummy return to the row
+supply, whose drop follows the code. A jump from code 0 to 255 would put about 15.5 LSB into every far front
+end, masked or not, while one step puts about 0.06 LSB. A load during a move replaces the target. When the
+target gain differs from the present one, the code first steps down to 0, the gain select changes on a clock
+that begins and ends at code 0, and the code then steps up to the target. `busy` is high while the code or
+the gain differs from the target. Reset clears the code to 0 at high gain and is released two clock edges
+after `reset_n` rises.
+
+`scripts/write_code_sequence.py` runs the register in Icarus from code 125, loads 131, reloads 122 when the
+code reaches 129, and writes the bit drives of that run into `benches/parts/code_sequence.spice` for a row
+bench, with the first edge at 300 ns, a 50 ns clock and the bits changing 2 ns after each edge.
 
 ## Benches
 
@@ -175,7 +188,7 @@ current at the far end.
 | Target | Action |
 |---|---|
 | `make setup` | Python environment in `build/venv` (numpy, scipy, pytest, matplotlib) |
-| `make netlists` | regenerate the decoder, DAC array and row netlists |
+| `make netlists` | regenerate the decoder, DAC array and row netlists and the code sequence |
 | `make check-generated` | regenerate and compare with the committed files |
 | `make row` | the whole row, compensated and not, at `CORNER` (default tt) |
 | `make test` | the pytest suite |
