@@ -81,7 +81,7 @@ the amplifier in the `headroom` bench, which probes its devices. The Source colu
 | Pass gate below the far pixel's local supply, at 1.62 V (the project's own) | at least 200 mV | 578 mV | 505 mV | 660 mV | schematic |
 | Tail B against tail A current, far pixel (the project's own) | at most 2% | 0.004% | 0.016% | 0.001% | schematic |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
-| Routed code logic: setup and hold slack, DRC and antenna violations | at least 0 ns, 0 | 32.97 ns, 0.174 ns, 0, 0 | | | routed netlist |
+| Routed code logic: setup and hold slack, DRC and antenna violations | at least 0 ns, 0 | 32.99 ns, 0.099 ns, 0, 0 | | | routed netlist |
 
 The stretch INL row of 0.5 LSB is missed by one sample of ten at fast_hot (0.524 LSB) and gates nothing. The
 pixel sigma row is judged at the typical corner. The drawn core, judged by `signoff run signoff/pixel.toml`,
