@@ -233,6 +233,19 @@ rejection taken from the ground-sense test alone (gsense raised, the pixel groun
 common-mode part: at fast_hot with the first amplifier it gave 2.9% of leak, where raising the pixel's ground
 and gsense together gave 6.0%, and only the second reproduced the row. The model uses the common-mode run.
 
+Code changes
+------------
+
+Each pixel's load and dummy return to the local row supply, so a code change moves every far pixel's
+``inj`` node and puts charge into its front end, masked or not. The ``code_change`` bench shows it on the
+whole row with the extracted pixel, the far pixel masked and inject low (``signoff sim signoff/aboline.toml
+code_change`` at each corner). A direct jump from code 0 to 255 put 11.4 LSB into the far front end at tt,
+9.8 at slow_cold and 12.9 at fast_hot. The code register now moves one LSB per clock, and the worst clock
+period of its sequence (125 up to 129 across the major carry, a reload, down to 122) put 0.020 LSB at tt,
+0.019 at slow_cold and 0.020 at fast_hot, against the project's limit of 0.25 LSB. That is less than the
+0.06 LSB of a whole step, because the code line settles with a time constant near 0.1 us and spreads each
+step over several 50 ns clocks.
+
 Noise band
 ----------
 
