@@ -71,6 +71,28 @@ each 5 us step was about 0.1 LSB short, and more after a major carry. The first 
 a 5 us dwell and 0.048 LSB with 8 us. Sampled 0.5 us before the end of each step they read 0.038 and
 0.035 LSB, so the bench now samples there.
 
+INL and the solver tolerance
+----------------------------
+
+The INL of the nominal row (no mismatch) at fast_hot swings by up to 0.3 LSB from one code to the next above
+code 150, which a unary array does not do. It is the solver's tolerance. ngspice's default ``reltol`` of 1e-3
+allows about 0.3 mV on a 300 mV pass source, 0.27 LSB. Runs of the ``inl`` bench at fast_hot without
+mismatch (``signoff sim signoff/aboline.toml inl --corner fast_hot --samples 0``, one thread):
+
+=================================  ==========  ===============
+Options                            INL (LSB)   CPU minutes
+=================================  ==========  ===============
+KLU, bypass, default reltol        0.383       4.9
+KLU, bypass, reltol 3e-4           0.077       8.3
+KLU, bypass, reltol 1e-4           0.061       9.9
+KLU, reltol 2e-4, no bypass        none        over 10 (time-out)
+=================================  ==========  ===============
+
+The bench keeps the default tolerance, because the tighter ones double the longest run of the sign-off,
+which already misses its time budget. Its INL figures therefore carry up to about 0.3 LSB of solver noise on
+top of the circuit's own, so they overstate the INL. The binding row of 1 LSB holds with that noise. The
+stretch row of 0.5 LSB, missed by one sample at fast_hot, would likely hold at a tighter tolerance.
+
 Unit-cell spread
 ----------------
 
