@@ -13,7 +13,7 @@ GENERATED := cells/code_decoder.spice cells/dac_array.spice \
 	benches/parts/row_inl_netlist.spice
 
 .PHONY: setup netlists decoder dac-array row-netlists check-generated test row logic-test flow model-plots signoff \
-	layout layout-picture crossings clean
+	layout layout-picture crossings lowgain-inl clean
 
 # Python tools for scripts and tests
 $(VENV)/.done: requirements.txt
@@ -73,6 +73,13 @@ layout:
 layout-picture: layout
 	klayout -zz -r layout/picture.py -rd gds=build/layout/pixel.gds -rd png=doc/pixel_layout.png \
 		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp </dev/null
+
+# Far-pixel INL at low gain, ten samples at fast_hot, outside CI
+LOWGAIN := lowgain/lowgain.toml
+
+lowgain-inl: netlists layout
+	signoff sim $(LOWGAIN) inl --corner lowgain_fast_hot -j 2 --out build/lowgain >build/lowgain_inl.log 2>&1; \
+		status=$$?; cat build/lowgain_inl.log; exit $$status
 
 # Short benches at the crossings of the ranges, outside CI
 crossings: netlists layout

@@ -65,6 +65,8 @@ let supply_now = v(vdd)
 set supply = "$&supply_now"
 let result = 1e3 * (v(code) - v(sense))
 set voltage_0 = "$&result"
+let result = v(hg)
+set gain_0 = "$&result"
 let result = 1e6 * i(varray)
 set array_0 = "$&result"
 let result = 1e6 * i(vpedestal)
@@ -78,30 +80,40 @@ alter vonn0 dc = 0
 op
 let result = 1e3 * (v(code) - v(sense))
 set voltage_1 = "$&result"
+let result = v(hg)
+set gain_1 = "$&result"
 
 alter von1 dc = $supply
 alter vonn1 dc = 0
 op
 let result = 1e3 * (v(code) - v(sense))
 set voltage_16 = "$&result"
+let result = v(hg)
+set gain_16 = "$&result"
 
 alter von2 dc = $supply
 alter vonn2 dc = 0
 op
 let result = 1e3 * (v(code) - v(sense))
 set voltage_128 = "$&result"
+let result = v(hg)
+set gain_128 = "$&result"
 
 alter von3 dc = $supply
 alter vonn3 dc = 0
 op
 let result = 1e3 * (v(code) - v(sense))
 set voltage_254 = "$&result"
+let result = v(hg)
+set gain_254 = "$&result"
 
 alter von4 dc = $supply
 alter vonn4 dc = 0
 op
 let result = 1e3 * (v(code) - v(sense))
 set voltage_255 = "$&result"
+let result = v(hg)
+set gain_255 = "$&result"
 let result = 1e6 * i(varray)
 set array_255 = "$&result"
 let result = floor(1e9 * i(varray))
@@ -137,13 +149,17 @@ let result = 1e3 * (1e9 * i(varray) - floor(1e9 * i(varray)))
 set array_raised_fine = "$&result"
 alter varray dc = 0
 
-* Switch to low gain at full scale and at zero
+* Switch to low gain at full scale, then step the code up from zero
 alter vhg dc = 0
 op
 let result = 1e6 * i(varray)
 set array_255_lg = "$&result"
 let result = 1e6 * i(vpedestal)
 set pedestal_lg = "$&result"
+let result = 1e3 * (v(code) - v(sense))
+set voltage_255_lg = "$&result"
+let result = v(hg)
+set gain_255_lg = "$&result"
 alter von0 dc = 0
 alter von1 dc = 0
 alter von2 dc = 0
@@ -157,26 +173,95 @@ alter vonn4 dc = $supply
 op
 let result = 1e6 * i(varray)
 set array_0_lg = "$&result"
+let result = 1e3 * (v(code) - v(sense))
+set voltage_0_lg = "$&result"
+let result = v(hg)
+set gain_0_lg = "$&result"
+
+alter von0 dc = $supply
+alter vonn0 dc = 0
+op
+let result = 1e3 * (v(code) - v(sense))
+set voltage_1_lg = "$&result"
+let result = v(hg)
+set gain_1_lg = "$&result"
+
+alter von1 dc = $supply
+alter vonn1 dc = 0
+op
+let result = 1e3 * (v(code) - v(sense))
+set voltage_16_lg = "$&result"
+let result = v(hg)
+set gain_16_lg = "$&result"
+
+alter von2 dc = $supply
+alter vonn2 dc = 0
+op
+let result = 1e3 * (v(code) - v(sense))
+set voltage_128_lg = "$&result"
+let result = v(hg)
+set gain_128_lg = "$&result"
+
+alter von3 dc = $supply
+alter vonn3 dc = 0
+op
+let result = 1e3 * (v(code) - v(sense))
+set voltage_254_lg = "$&result"
+let result = v(hg)
+set gain_254_lg = "$&result"
 
 * Work out the figures
 let code_voltage_0_mv = $voltage_0
 let code_voltage_255_mv = $voltage_255
 let lsb_mv = (code_voltage_255_mv - code_voltage_0_mv) / 255
 let codes = vector(6)
-let voltages = vector(6)
 let codes[0] = 0
 let codes[1] = 1
 let codes[2] = 16
 let codes[3] = 128
 let codes[4] = 254
 let codes[5] = 255
+
+* Compare each gain with (code + pedestal) LSB, the LSB taken from code 255
+* The pedestal is ten high-gain units at either gain and the unit halves at low gain, so it is
+* 10 LSB with hg high and 20 LSB with hg low. Each point takes its pedestal from its own hg.
+let voltages = vector(6)
 let voltages[0] = $voltage_0
 let voltages[1] = $voltage_1
 let voltages[2] = $voltage_16
 let voltages[3] = $voltage_128
 let voltages[4] = $voltage_254
 let voltages[5] = $voltage_255
-let code_error_lsb = vecmax(abs(voltages / lsb_mv - codes - 10))
+let gains = vector(6)
+let gains[0] = $gain_0
+let gains[1] = $gain_1
+let gains[2] = $gain_16
+let gains[3] = $gain_128
+let gains[4] = $gain_254
+let gains[5] = $gain_255
+let pedestals = 20 - 10 * (gains gt $supply / 2)
+let code_lsb_mv = voltages[5] / (255 + pedestals[5])
+let code_error_lsb = vecmax(abs(voltages / code_lsb_mv - codes - pedestals))
+
+let voltages_lg = vector(6)
+let voltages_lg[0] = $voltage_0_lg
+let voltages_lg[1] = $voltage_1_lg
+let voltages_lg[2] = $voltage_16_lg
+let voltages_lg[3] = $voltage_128_lg
+let voltages_lg[4] = $voltage_254_lg
+let voltages_lg[5] = $voltage_255_lg
+let gains_lg = vector(6)
+let gains_lg[0] = $gain_0_lg
+let gains_lg[1] = $gain_1_lg
+let gains_lg[2] = $gain_16_lg
+let gains_lg[3] = $gain_128_lg
+let gains_lg[4] = $gain_254_lg
+let gains_lg[5] = $gain_255_lg
+let pedestals_lg = 20 - 10 * (gains_lg gt $supply / 2)
+let code_lsb_lg_mv = voltages_lg[5] / (255 + pedestals_lg[5])
+let code_error_lg_lsb = vecmax(abs(voltages_lg / code_lsb_lg_mv - codes - pedestals_lg))
+let code_pedestal_lg_lsb = pedestals_lg[0]
+
 let unit_current_hg_ua = ($array_255 - $array_0) / 255
 let unit_current_lg_ua = ($array_255_lg - $array_0_lg) / 255
 let pedestal_current_ua = $pedestal_hg
@@ -202,6 +287,15 @@ echo "code_voltage_254_mv = $voltage_254"
 echo "code_voltage_255_mv = $&code_voltage_255_mv"
 echo "lsb_mv = $&lsb_mv"
 echo "code_error_lsb = $&code_error_lsb"
+echo "code_voltage_0_lg_mv = $voltage_0_lg"
+echo "code_voltage_1_lg_mv = $voltage_1_lg"
+echo "code_voltage_16_lg_mv = $voltage_16_lg"
+echo "code_voltage_128_lg_mv = $voltage_128_lg"
+echo "code_voltage_254_lg_mv = $voltage_254_lg"
+echo "code_voltage_255_lg_mv = $voltage_255_lg"
+echo "code_lsb_lg_mv = $&code_lsb_lg_mv"
+echo "code_pedestal_lg_lsb = $&code_pedestal_lg_lsb"
+echo "code_error_lg_lsb = $&code_error_lg_lsb"
 echo "unit_current_hg_ua = $&unit_current_hg_ua"
 echo "unit_current_lg_ua = $&unit_current_lg_ua"
 echo "pedestal_current_ua = $&pedestal_current_ua"
@@ -226,7 +320,10 @@ if code_voltage_0_mv < 5 or code_voltage_0_mv > 20
   echo "Error: code voltage at 0 is $&code_voltage_0_mv mV, outside 5 to 20 mV"
 end
 if code_error_lsb > 1
-  echo "Error: code voltage is $&code_error_lsb LSB off (code + 10) LSB"
+  echo "Error: code voltage at high gain is $&code_error_lsb LSB off (code + 10) LSB"
+end
+if code_error_lg_lsb > 1
+  echo "Error: code voltage at low gain is $&code_error_lg_lsb LSB off (code + $&code_pedestal_lg_lsb) LSB"
 end
 if unit_current_lg_ua < 0.4 * unit_current_hg_ua or unit_current_lg_ua > 0.6 * unit_current_hg_ua
   echo "Error: low gain unit current $&unit_current_lg_ua uA is not half of $&unit_current_hg_ua uA"

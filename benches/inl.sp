@@ -23,7 +23,7 @@ rbit7 bit7 code7 1k
 
 .control
 option noinit
-save v(code) v(sense) v(xfar.src) v(grow_64)
+save v(code) v(sense) v(xfar.src) v(grow_64) v(hg)
 
 * hold inject low and step through every code in one transient
 * Under the sign-off's HSPICE mode a .dc sweep restarts the operating-point search at every point,
@@ -52,14 +52,27 @@ while index < 256
 end
 let codes = vector(256)
 
-* check the code voltage at code 0 against code 255
-let lsb = code_volts[255] / 265
-let code_error_lsb = abs(code_volts[0] / lsb - 10)
+* check the code voltage at codes 0 and 255 against (code + pedestal) LSB
+* The pedestal is 10 LSB with hg high and 20 LSB with hg low, where the unit current halves.
+meas tran gain_zero find v(hg) at=2.25u
+meas tran gain_full find v(hg) at=1.27725m
+let pedestal_zero = 20
+if gain_zero > vdd_level / 2
+  let pedestal_zero = 10
+end
+let pedestal_full = 20
+if gain_full > vdd_level / 2
+  let pedestal_full = 10
+end
+let lsb = code_volts[255] / (255 + pedestal_full)
+let code_error_lsb = abs(code_volts[0] / lsb - pedestal_zero)
 let code_voltage_mv = 1000 * code_volts[255]
+let code_pedestal_lsb = pedestal_full
 echo "code_voltage_mv = $&code_voltage_mv"
+echo "code_pedestal_lsb = $&code_pedestal_lsb"
 echo "code_error_lsb = $&code_error_lsb"
 if code_error_lsb > 1
-  echo "Error: code voltage at code 0 is $&code_error_lsb LSB from 10 LSB"
+  echo "Error: code voltage at code 0 is $&code_error_lsb LSB from $&pedestal_zero LSB"
 end
 
 * fit the far pixel's degeneration voltage with a straight line

@@ -458,3 +458,73 @@ crossing, which is expected and not a finding. The record has these findings:
 
 The thinnest margins that hold are the far pixel's load mirror at 53 mV at both ff crossings, pair B at
 70 mV there, and the near-to-far error of 0.29% at ``crossing_fast_hot``.
+
+Code check at low gain
+----------------------
+
+The pedestal is ten high-gain unit currents at both gains, while the unit current halves at low gain. The code
+voltage is therefore (code + 10) LSB with ``hg`` high and (code + 20) LSB with ``hg`` low, where the LSB is the
+code-255 voltage over 265 or 275. The first code checks assumed (code + 10) LSB at both gains, so every bench
+that sets a code stopped with ``Error:`` at low gain. The shared check (``benches/parts/code_bits.spice``) and
+the checks of ``inl`` and ``dac`` now read ``hg`` at each operating point or sample and take the pedestal from
+it, high being above half the supply. The ``dac`` bench also steps codes 0, 1, 16, 128, 254 and 255 with ``hg``
+low and prints ``code_error_lg_lsb`` for the project's row dac_code_error_low_gain (at most 1 LSB). At tt
+(``signoff sim signoff/aboline.toml dac --corner tt``) the code error is 0.002 LSB at high gain and 0.045 LSB
+at low gain, where the LSB is 0.563 mV.
+
+Low-gain INL record
+-------------------
+
+The specification's INL rows are written for high gain. You record the far-pixel INL at low gain with
+``make lowgain-inl``, which is not part of CI. The target runs
+``signoff sim lowgain/lowgain.toml inl --corner lowgain_fast_hot -j 2`` and keeps its output in
+``build/lowgain_inl.log`` and ``build/lowgain``. The configuration includes the sign-off's own and adds one
+corner, ``lowgain_fast_hot``, with the fast_hot conditions (ff, 1.98 V, 70 C, resistors and capacitors low)
+and the parameter ``high_gain = 0``. The row stimulus drives ``hg`` at ``vdd * high_gain``, and the deck's own
+default of 1 holds every sign-off corner at high gain. The run takes the far_inl rows' 10 mismatch samples
+(seeds 1 to 10) over codes 0 to 255 on the row with merged stand-ins.
+
+The first record ran on the row whose stand-ins drew the amplifier current through one PMOS of W = 3.2 um
+(see the model's ground rise below). Every sample reads ``hg`` low and a code voltage of 133 to 144 mV at
+code 255 with a pedestal of 20 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Far INL (LSB)
+     - Code error (LSB)
+   * - 1
+     - 0.304
+     - 0.172
+   * - 2
+     - 0.412
+     - 0.131
+   * - 3
+     - 0.483
+     - 0.088
+   * - 4
+     - 0.426
+     - 0.111
+   * - 5
+     - 0.315
+     - 0.197
+   * - 6
+     - 0.335
+     - 0.411
+   * - 7
+     - 0.332
+     - 0.250
+   * - 8
+     - 0.410
+     - 0.011
+   * - 9
+     - 0.280
+     - 0.124
+   * - 10
+     - 0.365
+     - 0.148
+
+The worst sample is sample 3 at 0.483 LSB, under the 1 LSB binding limit and 0.017 LSB under the 0.5 LSB
+stretch, so no sample misses either. The run took 3,900 s of CPU (65 CPU minutes, 6.5 a sample) and 33 minutes
+on two cores while other jobs shared the machine.

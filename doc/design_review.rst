@@ -52,7 +52,7 @@ Plan
      - medium
      - Ten high-gain units from a branch that the gain select does not switch, about 11.4 mV in both gains.
      - The project's row pedestal_units (``dac`` bench); the recorded 10-sample low-gain INL run at
-       fast_hot (pending)
+       fast_hot (``make lowgain-inl``, design notes)
    * - 5
      - The amplifiers' own 3 uA per pixel was missing from the row drop (41.6 mV at code 255, not 32 mV), and a
        weak-inversion bias from an edge-referenced ``vbamp`` falls to 26% at the far pixel.
@@ -144,9 +144,9 @@ Each case below was shown by a simulation of the landed netlists at one corner o
      - The code check compared the code voltage with (code + 10) LSB at either gain, while the pedestal is
        20 low-gain LSB, so every code-setting bench stops with an error at low gain.
      - medium
-     - The check is to take the gain into account. The low-gain benches are later work and stand in
-       ``signoff/pending``.
-     - The recorded low-gain INL run and a low-gain case of ``dac`` (pending)
+     - Every code check reads ``hg`` in its own bench and compares with (code + 20) LSB when it is low.
+     - The project's row dac_code_error_low_gain (``dac`` bench, every corner); the recorded low-gain INL run
+       (``make lowgain-inl``)
    * - 15
      - One INL sample took 11.1 CPU minutes at fast_hot, past the bench's 10-minute time-out, so every
        sample timed out. Each code change costs about 40 time points whatever the dwell, and the XSPICE

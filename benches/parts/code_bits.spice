@@ -31,23 +31,32 @@ foreach code_now 0 255 $&code_set
   op
   let volts = v(code) - v(sense)
   set code_volts$&slot = "$&volts"
+  let pedestal_now = 20
+  if v(hg) > vdd_level / 2
+    let pedestal_now = 10
+  end
+  set pedestal$&slot = "$&pedestal_now"
   let slot = slot + 1
 end
 
-* compare with (code + 10) LSB, the LSB taken from code 255
-let lsb = $code_volts1 / 265
-let error_zero = abs($code_volts0 / lsb - 10)
-let error_set = abs($code_volts2 / lsb - (code_set + 10))
+* compare with (code + pedestal) LSB, the LSB taken from code 255
+* The pedestal is ten high-gain units at either gain and the unit halves at low gain, so it is
+* 10 LSB with hg high and 20 LSB with hg low.
+let lsb = $code_volts1 / (255 + $pedestal1)
+let error_zero = abs($code_volts0 / lsb - $pedestal0)
+let error_set = abs($code_volts2 / lsb - (code_set + $pedestal2))
 let code_error_lsb = error_zero
 if error_set > error_zero
   let code_error_lsb = error_set
 end
 let code_voltage_mv = 1000 * $code_volts2
 let lsb_mv = 1000 * lsb
+let code_pedestal_lsb = $pedestal2
 echo "code_voltage_mv = $&code_voltage_mv"
 echo "code_lsb_mv = $&lsb_mv"
+echo "code_pedestal_lsb = $&code_pedestal_lsb"
 echo "code_error_lsb = $&code_error_lsb"
 if code_error_lsb > 1
-  echo "Error: code voltage $&code_voltage_mv mV is $&code_error_lsb LSB from its code"
+  echo "Error: code voltage $&code_voltage_mv mV is $&code_error_lsb LSB from (code + $&code_pedestal_lsb) LSB"
 end
 .endc

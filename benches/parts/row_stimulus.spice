@@ -7,9 +7,11 @@
 .include benches/parts/charge_amp.spice
 
 * edge supply, reference current and gain select
+* A corner may set high_gain to 0 for a low-gain run, since its parameters follow the deck.
+.param high_gain = 1
 vsupply vdd 0 {vdd}
 iref vdd iref 1u
-vhigh_gain hg_drive 0 {vdd}
+vhigh_gain hg_drive 0 {vdd * high_gain}
 rhigh_gain hg_drive hg 1k
 
 * edge DAC

@@ -151,7 +151,8 @@ signoff sim signoff/aboline.toml pixel --samples 0        # skip the mismatch sa
 Charge is the integral of the total current leaving a pixel's `q` into its charge amplifier, taken through a
 0 V ammeter and integrated on a 1 fF bench capacitor, from just before the inject edge until the amplifier
 has settled. A bench that sets a code also runs operating points at code 0 and code 255 and stops with
-`Error:` when its code voltage is more than 1 LSB from (code + 10) LSB.
+`Error:` when its code voltage is more than 1 LSB from (code + 10) LSB with `hg` high, or (code + 20) LSB
+with `hg` low, the LSB taken from the code-255 voltage. Each check reads `hg` in the bench itself.
 
 The row generator `scripts/gen_row.py` writes `benches/parts/row_netlist.spice` and
 `benches/parts/row_uncompensated_netlist.spice`: 64 supply and 64 ground segments of 1.5 Ohm, 64-segment RC
@@ -181,6 +182,7 @@ current at the far end.
 | `make test` | the pytest suite |
 | `make logic-test`, `make flow` | the logic benches and the OpenROAD flow |
 | `make model-plots` | the model's plots, after a model run at typical |
+| `make lowgain-inl` | the 10-sample far-pixel INL at low gain and fast_hot, outside CI (`lowgain/lowgain.toml`) |
 | `make layout` | draw the pixel core with Magic into `build/layout` (`.mag`, `.gds`, `.ext`) |
 | `make layout-picture` | redraw `doc/pixel_layout.png` from the built GDS with KLayout |
 | `make crossings` | the short benches at the crossings of the ranges, outside CI (about 10 minutes on two cores) |
