@@ -233,6 +233,68 @@ rejection taken from the ground-sense test alone (gsense raised, the pixel groun
 common-mode part: at fast_hot with the first amplifier it gave 2.9% of leak, where raising the pixel's ground
 and gsense together gave 6.0%, and only the second reproduced the row. The model uses the common-mode run.
 
+Model ground rise
+-----------------
+
+The model put the far ground rise at code 255 about 1.9 mV above its own row at every corner (41.66 mV against
+39.71 mV at tt in the model bench of the last full sign-off), although the far charges agreed within 0.03%.
+Three causes were found at tt on the drawn pixel's extraction, the first two in operating points of one pixel
+and one stand-in with their supply lowered against the edge's ``vbamp``, the third in an operating point of
+the whole row at code 255:
+
+- The amplifier's bias devices hang from the local supply while ``vbamp`` comes from the edge, so the
+  amplifier current falls along the row, from 3.240 uA with no drop to 2.608 uA with 40 mV of drop. The
+  model held it constant. The model bench now reads the pixel's supply current in its lowered-supply run as
+  well, and the model takes the slope (amplifier_supply_gain, 487% per volt at tt) into each pixel's current.
+- The stand-ins drew the amplifier current through one PMOS of W = 3.2 um and L = 4 um, which gave 2.967 uA
+  with no drop, 8% short of the amplifier. ``scripts/gen_row.py`` now writes into each stand-in copies of the
+  amplifier's six ``vbamp``-gated devices from ``cells/dda.spice``, drains on the local ground. They draw
+  3.259 uA with no drop and 2.622 uA with 40 mV, within 0.6% of the amplifier.
+- Each stand-in's degeneration then sat at 300.8 mV against the near pixel's 297.5 mV, because the schematic
+  pass device needs 3.3 mV less gate-source voltage than the extracted one, and copying the near pixel's gate
+  voltage left each stand-in 0.11 uA high. The stand-in's gate source now adds 100 times the difference
+  between the near pixel's source and its own to the copied gate voltage, which brings the stand-in's
+  degeneration to 297.56 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - Model rise
+     - Row rise
+     - Difference
+   * - Before, last full sign-off
+     - 41.66 mV
+     - 39.71 mV
+     - 4.91%
+   * - Model with the amplifier's supply slope, stand-ins with the device copies
+     - 40.02 mV
+     - 40.43 mV
+     - 1.02%
+   * - Both, and the stand-in's source held at the near pixel's
+     - 40.02 mV
+     - 40.15 mV
+     - 0.34%
+
+The figures come from ``signoff sim signoff/aboline.toml model --corner tt``. The project's row
+model_ground_rise holds the difference (``far_ground_rise_error_pct``) at 1% at every corner. The ``row``
+bench at tt (``signoff sim signoff/aboline.toml row --corner tt``) reads a near-to-far error of 0.008% and a
+far full-scale charge of 5.337 fC with the new stand-ins, as before.
+
+Model figures and their fault
+-----------------------------
+
+The model bench also prints the charge of one code step at the far pixel, which is the model's far charge at
+code 255 less that at code 0, over 255. The project's row far_step_charge_typical holds it at tt between
+18.5 and 20.4 aF, the full-scale window of fs_charge_typical over its 265 steps. The clean run reads
+20.14 aF.
+
+The planted fault ``tests/faults/code_resistor_digits.patch`` types the code resistor's length with two
+digits swapped (3.86 um in place of 3.68 um). The code voltage rises by about 4% at both ends of the code,
+so the pedestal still reads ten units and the code checks pass, and every model parameter stays in its
+range. Applied to a copy of the tree and run with ``signoff sim signoff/aboline.toml model --corner tt``,
+it gives a far step of 20.90 aF and misses the row.
+
 Run times
 ---------
 

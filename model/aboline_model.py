@@ -31,6 +31,9 @@ class Parameters:
     # edge supply
     code_supply_gain: float = 0.0  # relative code voltage change per volt of edge supply
 
+    # amplifier bias against the edge's vbamp
+    amplifier_supply_gain: float = 0.0  # relative amplifier current change per volt of local supply
+
     # row
     segment_resistance: float = 1.5  # Ohm, on ground and on supply alike
     supply_nominal: float = 1.8  # V
@@ -57,8 +60,11 @@ def degeneration_voltage(parameters, code_volts, ground_rise=0.0, supply_drop=0.
             + parameters.supply_gain * (local_supply - parameters.supply_nominal))
 
 
-def pixel_current(parameters, degeneration_volts):
-    return degeneration_volts / parameters.degeneration_resistance + parameters.amplifier_current
+def pixel_current(parameters, degeneration_volts, supply_drop=0.0):
+    # The amplifier mirrors hang from the local supply while vbamp comes from the edge, so a pixel
+    # down the row runs its amplifier on a smaller source-gate voltage.
+    amplifier = parameters.amplifier_current * (1.0 - parameters.amplifier_supply_gain * np.asarray(supply_drop))
+    return degeneration_volts / parameters.degeneration_resistance + amplifier
 
 
 def charge_gain(parameters):
@@ -84,7 +90,7 @@ def row_charges(parameters, code, supply=None, offsets=None):
     drop = np.zeros(PIXELS)
     for _ in range(4):
         volts = degeneration_voltage(parameters, code_volts, drop, drop, supply, offsets)
-        drop = row_drop(parameters.segment_resistance, pixel_current(parameters, volts))
+        drop = row_drop(parameters.segment_resistance, pixel_current(parameters, volts, drop))
     volts = degeneration_voltage(parameters, code_volts, drop, drop, supply, offsets)
     return charge(parameters, volts), drop
 
@@ -97,6 +103,12 @@ def far_full_scale_charge(parameters, supply=None):
 def far_drop(parameters, code=255):
     _, drop = row_charges(parameters, code)
     return drop[-1]
+
+
+def step_charge(parameters, position=PIXELS, supply=None):
+    full = row_charges(parameters, 255, supply)[0][position - 1]
+    zero = row_charges(parameters, 0, supply)[0][position - 1]
+    return (full - zero) / 255
 
 
 # Maps and sweeps

@@ -19,6 +19,7 @@ LINE_FARAD = 15e-15
 # One unit (w = 0.69 um, l = 3.68 um) reads 2259 ohm and every further um 471 ohm at tt, so
 # 13 units take l = 61.23 um and 22 units l = 104.40 um in one piece.
 RESISTOR = "sky130_fd_pr__res_high_po_0p69"
+GATE_GAIN = 100
 DEGENERATION_L = 61.23
 LOAD_L = 104.40
 
@@ -35,6 +36,26 @@ def pass_device(root):
     return match.group(1), match.group(2).strip()
 
 
+def amplifier_bias_devices(root):
+    """Return (model, sizes) of every vbamp-gated PMOS in cells/dda.spice, one entry a device."""
+    devices = []
+    for line in (root / "cells" / "dda.spice").read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if len(fields) > 5 and fields[0].lower().startswith("x") and fields[2] == "vbamp" and "pfet" in fields[5]:
+            devices.append((fields[5], " ".join(fields[6:])))
+    if not devices:
+        raise SystemExit("gen_row: no vbamp-gated PMOS found in cells/dda.spice")
+    return devices
+
+
+def with_copies(sizes, copies):
+    """Multiply a device's m by copies, adding m where it has none."""
+    match = re.search(r"\bm=(\d+)", sizes)
+    count = (int(match.group(1)) if match else 1) * copies
+    sizes = re.sub(r"\s*\bm=\d+", "", sizes)
+    return f"{sizes} m={count}" if count > 1 else sizes
+
+
 def line_segments(name, start, lines, ground):
     """Write one 64-segment RC line, returning its tap names."""
     taps = []
@@ -48,8 +69,9 @@ def line_segments(name, start, lines, ground):
     return taps
 
 
-def write_row(compensated, amp_width, gate_node, root=ROOT, lumped=False):
+def write_row(compensated, gate_node, root=ROOT, lumped=False, source_node="src"):
     model, sizes = pass_device(root)
+    amplifier = amplifier_bias_devices(root)
     supply = lambda index: f"vrow_{index}"
     ground = lambda index: f"grow_{index}"
     lines = []
@@ -72,23 +94,28 @@ def write_row(compensated, amp_width, gate_node, root=ROOT, lumped=False):
                      f"vbamp_{index} inject_{index} {ground(index)} q_{label} pixel")
 
     lines.append("* lumped stand-ins")
-    lines.append("* The controlled source copies the near pixel's gate-to-ground voltage, standing in")
-    lines.append("* for the amplifier that a stand-in leaves out, so each draws the near pixel's current.")
+    lines.append("* The controlled source stands in for the amplifier that a stand-in leaves out. It copies the")
+    lines.append("* near pixel's gate-to-ground voltage and corrects it with a gain of 100 until the stand-in's")
+    lines.append("* source sits where the near pixel's does, because the schematic pass device needs 3 mV less")
+    lines.append("* gate-source voltage than the extracted one.")
+    lines.append("* Copies of the amplifier's vbamp-gated devices, drains to the local ground, draw its")
+    lines.append("* supply current, which falls along the row as the local supply drops under the edge's vbamp.")
     if lumped:
         lines.append("* Pixels 2 to 63 are merged into 31 copies at each of pixels 32 and 33, which load")
         lines.append("* the segments before them with the same sum of position times current.")
     for index, copies in stand_ins(lumped):
         vdd, gnd = supply(index), ground(index)
         multiplier = f" m={copies}" if copies > 1 else ""
-        lines.append(f"xamp_{index} {gnd} vbamp_{index} {vdd} {vdd} sky130_fd_pr__pfet_01v8_lvt "
-                     f"w={amp_width} l=4 ad={0.29 * amp_width:.3f} as={0.29 * amp_width:.3f} "
-                     f"pd={2 * (amp_width + 0.29):.3f} ps={2 * (amp_width + 0.29):.3f}{multiplier}")
+        for number, (device, device_sizes) in enumerate(amplifier, start=1):
+            lines.append(f"xamp_{index}_{number} {gnd} vbamp_{index} {vdd} {vdd} {device} "
+                         f"{with_copies(device_sizes, copies)}")
         lines.append(f"xload_{index} {vdd} drain_{index} {gnd} {RESISTOR} l={LOAD_L}{multiplier}")
         lines.append(f"xpass_{index} drain_{index} gate_{index} source_{index} {gnd} {model} {sizes}"
                      f"{multiplier}")
         lines.append(f"xdegeneration_{index} source_{index} {gnd} {gnd} "
                      f"{RESISTOR} l={DEGENERATION_L}{multiplier}")
-        lines.append(f"egate_{index} gate_{index} {gnd} xnear.{gate_node} {ground(1)} 1")
+        lines.append(f"egate_{index} gate_{index} {gnd} vol='v(xnear.{gate_node}) - v({ground(1)}) + {GATE_GAIN} * "
+                     f"(v(xnear.{source_node}) - v({ground(1)}) - v(source_{index}) + v({gnd}))'")
     return lines
 
 
@@ -102,8 +129,6 @@ def stand_ins(lumped):
 
 def main():
     parser = argparse.ArgumentParser(description="write the 64-pixel row netlists")
-    parser.add_argument("--amp-width", type=float, default=3.2,
-                        help="stand-in amplifier-current PMOS width, um (1 uA per um)")
     parser.add_argument("--gate-node", default="gate", help="pass gate net inside the pixel level")
     parser.add_argument("--root", default=str(ROOT), help="project tree to read and write")
     arguments = parser.parse_args()
@@ -113,7 +138,7 @@ def main():
             (False, False, "row_uncompensated", "row_uncompensated", "ground sensed at the edge"),
             (True, True, "row_inl", "inl", "compensated, stand-ins merged"))
     for compensated, lumped, name, bench, title in rows:
-        body = write_row(compensated, arguments.amp_width, arguments.gate_node, root, lumped)
+        body = write_row(compensated, arguments.gate_node, root, lumped)
         path = root / "benches" / "parts" / f"{name}_netlist.spice"
         header = [f"* Row netlist, {title}",
                   "* Generated by scripts/gen_row.py; edit the generator, not this file."]

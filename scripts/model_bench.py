@@ -11,6 +11,8 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -111,7 +113,7 @@ DAC_NAMES = ["unit_current_hg_ua", "pedestal_current_ua", "code_voltage_0_mv", "
              "dac_full_code_v", "dac_raised_code_v"]
 PIXEL_NAMES = ["pixel_full_code_v", "pixel_full_deg_v", "pixel_full_supply_a", "pixel_zero_code_v",
                "pixel_zero_deg_v", "pixel_zero_supply_a", "pixel_follow_deg_v", "pixel_raised_deg_v",
-               "pixel_lowered_deg_v", "pixel_ground_step_v", "pixel_charge_fc", "pixel_inj_step_v",
+               "pixel_lowered_deg_v", "pixel_lowered_supply_a", "pixel_ground_step_v", "pixel_charge_fc", "pixel_inj_step_v",
                "pixel_q_step_v"]
 NOISE_NAMES = ["inj_noise_uvrms", "code_voltage_mv"]
 ROW_NAMES = ["code_voltage_mv", "near_fs_charge_fc", "far_fs_charge_fc", "far_ground_rise_mv",
@@ -225,6 +227,8 @@ def parameters_from(dac, pixel, noise, supply):
     supply_gain = (full_deg - pixel["pixel_lowered_deg_v"]) / step
     degeneration_resistance = (full_deg - zero_deg) / (pixel["pixel_full_supply_a"] - pixel["pixel_zero_supply_a"])
     amplifier_current = pixel["pixel_full_supply_a"] - full_deg / degeneration_resistance
+    lowered_amplifier = pixel["pixel_lowered_supply_a"] - pixel["pixel_lowered_deg_v"] / degeneration_resistance
+    amplifier_supply_gain = (amplifier_current - lowered_amplifier) / (amplifier_current * step)
 
     inj_step = pixel["pixel_inj_step_v"]
     q_step = pixel["pixel_q_step_v"]
@@ -237,6 +241,7 @@ def parameters_from(dac, pixel, noise, supply):
         code_supply_gain=code_supply_gain,
         follow_gain=follow_gain, offset=offset, ground_leak=ground_leak, supply_gain=supply_gain,
         degeneration_resistance=degeneration_resistance, amplifier_current=amplifier_current,
+        amplifier_supply_gain=amplifier_supply_gain,
         load_ratio=load_ratio, injection_capacitance=injection_capacitance, front_end_loss=front_end_loss,
         supply_nominal=supply, injection_noise=noise["inj_noise_uvrms"] * 1e-6)
 
@@ -245,12 +250,43 @@ def check_parameters(parameters):
     limits = {
         "unit_current": (0.2e-6, 1e-6), "pedestal_current": (2e-6, 10e-6), "code_resistance": (1e3, 5e3),
         "follow_gain": (0.9, 1.1), "ground_leak": (-0.5, 1.5), "degeneration_resistance": (15e3, 50e3),
-        "amplifier_current": (0.0, 10e-6), "load_ratio": (1.2, 2.2), "injection_capacitance": (5e-15, 15e-15),
+        "amplifier_current": (0.0, 10e-6), "amplifier_supply_gain": (0.0, 20.0), "load_ratio": (1.2, 2.2), "injection_capacitance": (5e-15, 15e-15),
         "front_end_loss": (0.0, 0.1)}
     for name, (low, high) in limits.items():
         value = getattr(parameters, name)
         if not low <= value <= high:
             raise BenchError(f"parameter {name} = {value:.4g} is outside {low:.3g} to {high:.3g}")
+
+
+# Tables for the datasheet
+SUPPLIES = [round(1.62 + 0.01 * step, 2) for step in range(37)]
+
+
+def write_code_map(path, charges):
+    charges = np.asarray(charges, dtype=float)
+    if charges.shape != (model.PIXELS, len(model.CODES)) or not np.all(np.isfinite(charges)):
+        raise BenchError(f"code map of shape {charges.shape} is not 64 finite pixels by 256 codes")
+    lines = ["pixel," + ",".join(str(code) for code in model.CODES)]
+    for pixel, row in enumerate(charges, start=1):
+        lines.append(f"{pixel}," + ",".join(f"{1e15 * value:.6g}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    print(f"model: wrote {path.name}, charge in fC, pixels 1 to 64 by codes 0 to 255", flush=True)
+
+
+def write_supply_sweep(path, supplies, near, far):
+    near, far = np.asarray(near, dtype=float), np.asarray(far, dtype=float)
+    if not (len(supplies) == near.size == far.size > 1) or not np.all(np.isfinite([near, far])):
+        raise BenchError("supply sweep needs one finite near and far charge for every supply")
+    lines = ["supply_v,near_charge_fc,far_charge_fc"]
+    lines += [f"{supply:.2f},{1e15 * low:.6g},{1e15 * high:.6g}" for supply, low, high in zip(supplies, near, far)]
+    path.write_text("\n".join(lines) + "\n")
+    print(f"model: wrote {path.name}, code 255 from {supplies[0]:.2f} to {supplies[-1]:.2f} V", flush=True)
+
+
+def percent_error(model_value, row_value):
+    if not row_value or not math.isfinite(row_value) or not math.isfinite(model_value):
+        raise BenchError(f"cannot compare {model_value!r} with the row's {row_value!r}")
+    return 100 * abs(model_value - row_value) / abs(row_value)
 
 
 def main():
@@ -275,8 +311,17 @@ def main():
     model_far = charges[-1] * 1e15
     model_near = charges[0] * 1e15
     row_far = row["far_fs_charge_fc"]
-    error_pct = 100 * abs(model_far - row_far) / row_far
+    error_pct = percent_error(model_far, row_far)
+    model_rise = 1e3 * drop[-1]
+    rise_error_pct = percent_error(model_rise, row["far_ground_rise_mv"])
+    far_step = model.step_charge(parameters)
     (folder / "model_parameters.json").write_text(json.dumps(asdict(parameters), indent=1) + "\n")
+
+    # Write the code map and the supply sweep
+    write_code_map(folder / "code_map.csv", model.code_map(parameters))
+    near = model.supply_sweep(parameters, SUPPLIES, 255, 1)
+    far = model.supply_sweep(parameters, SUPPLIES, 255, model.PIXELS)
+    write_supply_sweep(folder / "supply_sweep.csv", SUPPLIES, near, far)
 
     # Leak that the gsense sign test alone would give
     follow = (pixel["pixel_follow_deg_v"] - pixel["pixel_full_deg_v"]) / 0.01
@@ -294,8 +339,10 @@ def main():
         "row_far_fs_charge_fc": row_far,
         "model_near_fs_charge_fc": model_near,
         "row_near_fs_charge_fc": row["near_fs_charge_fc"],
-        "model_far_ground_rise_mv": 1e3 * drop[-1],
+        "model_far_ground_rise_mv": model_rise,
         "row_far_ground_rise_mv": row["far_ground_rise_mv"],
+        "far_ground_rise_error_pct": rise_error_pct,
+        "far_step_charge_af": 1e18 * far_step,
         "model_code_voltage_mv": 1e3 * model.code_voltage(parameters, 255),
         "row_code_voltage_mv": row["code_voltage_mv"],
         "unit_current_ua": 1e6 * parameters.unit_current,
@@ -309,6 +356,7 @@ def main():
         "supply_gain_pct": 100 * parameters.supply_gain,
         "degeneration_resistance_kohm": 1e-3 * parameters.degeneration_resistance,
         "amplifier_current_ua": 1e6 * parameters.amplifier_current,
+        "amplifier_supply_gain_pct_per_v": 100 * parameters.amplifier_supply_gain,
         "load_ratio": parameters.load_ratio,
         "injection_capacitance_ff": 1e15 * parameters.injection_capacitance,
         "front_end_loss_pct": 100 * parameters.front_end_loss,

@@ -146,6 +146,9 @@ def test_parameters_from_runs():
              "pixel_follow_deg_v": 0.31, "pixel_raised_deg_v": 0.2996, "pixel_lowered_deg_v": 0.3001,
              "pixel_ground_step_v": 0.04, "pixel_charge_fc": 5.0, "pixel_inj_step_v": 0.505,
              "pixel_q_step_v": 0.005}
+    resistance = 0.29 / (10e-6 - 0.01 / 29e3)
+    amplifier = 13.2e-6 - 0.3 / resistance
+    pixel["pixel_lowered_supply_a"] = 0.3001 / resistance + 0.9 * amplifier
     parameters = model_bench.parameters_from(dac, pixel, {"inj_noise_uvrms": 240}, 1.8)
     assert parameters.code_resistance == pytest.approx(0.28815 / 127.5e-6, rel=1e-9)
     assert parameters.code_supply_gain == pytest.approx(0.02, rel=1e-6)
@@ -154,7 +157,110 @@ def test_parameters_from_runs():
     assert parameters.front_end_loss == pytest.approx(0.005 / 0.505, rel=1e-9)
     assert parameters.injection_capacitance == pytest.approx(10e-15, rel=1e-9)
     assert parameters.load_ratio == pytest.approx(0.505 / 0.3, rel=1e-9)
+    assert parameters.amplifier_current == pytest.approx(amplifier, rel=1e-9)
+    assert parameters.amplifier_supply_gain == pytest.approx(0.1 / 0.04, rel=1e-6)
     model_bench.check_parameters(parameters)
+
+
+def test_pixel_log_without_lowered_supply_fails():
+    print("pixel log from before the lowered-supply current was read")
+    text = (ROOT / "tests/cases/model/pixel_without_lowered_supply.log").read_text()
+    with pytest.raises(model_bench.BenchError, match="pixel_lowered_supply_a is missing"):
+        model_bench.read_figures(text, model_bench.PIXEL_NAMES)
+
+
+def test_amplifier_supply_gain_far_drop():
+    print("amplifier current 5 % lower for every 10 mV of local supply drop")
+    gain = 5.0
+    parameters = model.nominal(amplifier_supply_gain=gain)
+    _, drop = model.row_charges(parameters, 255)
+
+    # Solve the row directly, since the degeneration voltage does not move with the drop here
+    volts = model.code_voltage(parameters, 255)
+    full = volts / parameters.degeneration_resistance + parameters.amplifier_current
+    beyond = np.triu(np.ones((64, 64)))
+    upstream = np.tril(np.ones((64, 64)))
+    row = parameters.segment_resistance * upstream @ beyond
+    expected = np.linalg.solve(np.eye(64) + parameters.amplifier_current * gain * row, row @ np.full(64, full))
+    assert drop == pytest.approx(expected, rel=1e-5)
+
+    constant = model.row_charges(model.nominal(), 255)[1][-1]
+    assert constant == pytest.approx(2080 * 1.5 * full, rel=1e-9)
+    assert 0.96 * constant < drop[-1] < 0.98 * constant
+
+
+def test_step_charge_typical():
+    print("charge of one code step at the far pixel")
+    parameters = model.nominal()
+    expected = 10e-15 * 0.99 * 22 / 13 * 2260 * 0.5e-6
+    assert model.step_charge(parameters) == pytest.approx(expected, rel=1e-9)
+    assert model.step_charge(parameters) * 1e18 == pytest.approx(18.93, abs=0.01)
+    leaky = model.nominal(ground_leak=0.1)
+    assert model.step_charge(leaky) < model.step_charge(leaky, position=1)
+
+
+def test_percent_error():
+    print("model against row in percent")
+    assert model_bench.percent_error(41.6615, 39.7104) == pytest.approx(4.91332, rel=1e-5)
+    assert model_bench.percent_error(39.0, 40.0) == pytest.approx(2.5, rel=1e-12)
+    for row in [0.0, float("nan")]:
+        with pytest.raises(model_bench.BenchError):
+            model_bench.percent_error(40.0, row)
+
+
+def test_code_map_file(tmp_path):
+    print("code map file")
+    charges = 1e-15 * np.arange(1, 65)[:, None] * (np.arange(256) + 10)[None, :] / 265
+    path = tmp_path / "code_map.csv"
+    model_bench.write_code_map(path, charges)
+    lines = path.read_text().splitlines()
+    assert len(lines) == 65
+    header = lines[0].split(",")
+    assert header[0] == "pixel" and header[1] == "0" and header[-1] == "255"
+    far = lines[64].split(",")
+    assert far[0] == "64"
+    assert float(far[256]) == pytest.approx(64.0, rel=1e-6)
+    assert float(lines[1].split(",")[1]) == pytest.approx(10 / 265, rel=1e-5)
+
+
+@pytest.mark.parametrize("case", ["transposed", "short", "nan"])
+def test_code_map_garbled_fails(tmp_path, case):
+    print(f"code map, {case}")
+    charges = np.full((64, 256), 5e-15)
+    if case == "transposed":
+        charges = charges.T
+    elif case == "short":
+        charges = charges[:63]
+    else:
+        charges[3, 7] = np.nan
+    with pytest.raises(model_bench.BenchError, match="code map"):
+        model_bench.write_code_map(tmp_path / "code_map.csv", charges)
+
+
+def test_supply_sweep_file(tmp_path):
+    print("supply sweep file")
+    supplies = model_bench.SUPPLIES
+    assert supplies[0] == 1.62 and supplies[-1] == 1.98 and len(supplies) == 37
+    near = 5e-15 + 1e-16 * (np.array(supplies) - 1.8)
+    far = near - 2e-17
+    path = tmp_path / "supply_sweep.csv"
+    model_bench.write_supply_sweep(path, supplies, near, far)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "supply_v,near_charge_fc,far_charge_fc"
+    assert len(lines) == 38
+    supply, near_fc, far_fc = (float(value) for value in lines[1].split(","))
+    assert supply == 1.62
+    assert near_fc == pytest.approx(5.0 - 0.018, rel=1e-6)
+    assert far_fc == pytest.approx(near_fc - 0.02, rel=1e-5)
+
+
+@pytest.mark.parametrize("case", ["missing_far", "nan"])
+def test_supply_sweep_garbled_fails(tmp_path, case):
+    print(f"supply sweep, {case}")
+    near = np.full(37, 5e-15)
+    far = near[:36] if case == "missing_far" else np.where(np.arange(37) == 5, np.nan, near)
+    with pytest.raises(model_bench.BenchError, match="supply sweep"):
+        model_bench.write_supply_sweep(tmp_path / "supply_sweep.csv", model_bench.SUPPLIES, near, far)
 
 
 def test_parameters_outside_range_fail():

@@ -35,7 +35,7 @@ def test_count_missing_include_fails(tmp_path):
 
 def test_row_segments_and_stand_ins():
     print("writing the compensated row")
-    lines = gen_row.write_row(True, 3.0, "gate")
+    lines = gen_row.write_row(True, "gate")
     supply = [line for line in lines if line.startswith("rvdd_")]
     ground = [line for line in lines if line.startswith("rgnd_")]
     assert len(supply) == 64 and len(ground) == 64
@@ -47,7 +47,7 @@ def test_row_segments_and_stand_ins():
 
 def test_merged_stand_ins_keep_the_far_drop():
     print("writing the row with merged stand-ins")
-    lines = gen_row.write_row(True, 3.0, "gate", lumped=True)
+    lines = gen_row.write_row(True, "gate", lumped=True)
     passes = [line.split() for line in lines if line.startswith("xpass_")]
     assert [fields[0] for fields in passes] == ["xpass_32", "xpass_33"]
     copies = {int(fields[0].split("_")[1]): int(fields[-1].removeprefix("m="))
@@ -61,8 +61,8 @@ def test_merged_stand_ins_keep_the_far_drop():
 
 def test_gsense_tie_differs_between_rows():
     print("comparing the ground sense tie of both rows")
-    compensated = gen_row.write_row(True, 3.0, "gate")
-    uncompensated = gen_row.write_row(False, 3.0, "gate")
+    compensated = gen_row.write_row(True, "gate")
+    uncompensated = gen_row.write_row(False, "gate")
     far = lambda lines: next(line for line in lines if line.startswith("xfar ")).split()
     assert far(compensated)[3] == "grow_64"
     assert far(uncompensated)[3] == "sense_64"
@@ -73,9 +73,11 @@ def test_gsense_tie_differs_between_rows():
 
 def test_stand_in_gate_copies_near_pixel():
     print("checking the stand-in gate sources")
-    lines = gen_row.write_row(True, 3.0, "gate")
+    lines = gen_row.write_row(True, "gate")
     source = next(line for line in lines if line.startswith("egate_63 "))
-    assert source.split()[1:] == ["gate_63", "grow_63", "xnear.gate", "grow_1", "1"]
+    assert source.split()[1:3] == ["gate_63", "grow_63"]
+    assert source.split(None, 3)[3] == ("vol='v(xnear.gate) - v(grow_1) + 100 * "
+                                        "(v(xnear.src) - v(grow_1) - v(source_63) + v(grow_63))'")
 
 
 def test_generator_matches_committed_netlists(tmp_path):
@@ -98,3 +100,35 @@ def test_generator_without_pass_device_fails(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "no NMOS pass device" in result.stderr
+
+
+def test_stand_in_amplifier_copies_bias_devices():
+    print("checking each stand-in's copies of the amplifier bias devices")
+    lines = gen_row.write_row(True, "gate")
+    copies = [line.split() for line in lines if line.startswith("xamp_63_")]
+    assert len(copies) == 6
+    assert all(fields[1:5] == ["grow_63", "vbamp_63", "vrow_63", "vrow_63"] for fields in copies)
+    sizes = sorted((fields[6], fields[7]) for fields in copies)
+    assert sizes == [("w=0.5", "l=16"), ("w=0.5", "l=16"), ("w=0.5", "l=8"),
+                     ("w=1", "l=4"), ("w=2.5", "l=10"), ("w=2.5", "l=10")]
+    assert not any(field.startswith("m=") for fields in copies for field in fields)
+
+
+def test_merged_stand_in_copies_multiply():
+    print("checking the merged stand-ins' copy counts")
+    assert gen_row.with_copies("w=1 l=4", 31) == "w=1 l=4 m=31"
+    assert gen_row.with_copies("w=1.5 l=1 m=4 ad=0.435", 31) == "w=1.5 l=1 ad=0.435 m=124"
+    assert gen_row.with_copies("w=1 l=4", 1) == "w=1 l=4"
+    lines = gen_row.write_row(True, "gate", lumped=True)
+    assert len([line for line in lines if line.startswith("xamp_32_") and line.endswith(" m=31")]) == 6
+
+
+def test_generator_without_bias_devices_fails(tmp_path):
+    print("running the generator on an amplifier without vbamp-gated devices")
+    for folder in ("cells", "benches", "scripts"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    (tmp_path / "cells" / "dda.spice").write_text("* Amplifier\n.subckt dda vdd ground vbamp\n.ends dda\n")
+    result = subprocess.run([sys.executable, "scripts/gen_row.py", "--root", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no vbamp-gated PMOS" in result.stderr

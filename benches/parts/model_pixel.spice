@@ -80,6 +80,8 @@ alter vpixel_supply dc = $&supply_low
 op
 let lowered_v = v(xpixel.src) - v(pixel_ground)
 set lowered_deg = "$&lowered_v"
+let lowered_supply_a = -i(vpixel_supply)
+set lowered_supply = "$&lowered_supply_a"
 alter vpixel_supply dc = $&vdd_level
 
 echo "pixel_full_code_v = $full_code"
@@ -91,6 +93,7 @@ echo "pixel_zero_supply_a = $zero_supply"
 echo "pixel_follow_deg_v = $follow_deg"
 echo "pixel_raised_deg_v = $raised_deg"
 echo "pixel_lowered_deg_v = $lowered_deg"
+echo "pixel_lowered_supply_a = $lowered_supply"
 echo "pixel_ground_step_v = $&ground_step"
 
 * inject once at code 255

@@ -145,7 +145,7 @@ signoff sim signoff/aboline.toml pixel --samples 0        # skip the mismatch sa
 | `power` | one pixel at code 0 | pixel_power_uw |
 | `headroom` | far pixel at code 255 from the schematic leaves, at the lowest supply | margins beyond saturation, far bias, tail ratio |
 | `dac`, `unary`, `decoder` | edge DAC, 64 unit cells, decoder in .op, .dc and .tran | code error, pedestal, unit spread, decoder errors |
-| `model` | block runs, the model and its own whole-row transient | far_fs_error_pct |
+| `model` | block runs, the model and its own whole-row transient | far_fs_error_pct, far_ground_rise_error_pct, far_step_charge_af |
 | `logic`, `flow` | Icarus bench and reset test; OpenROAD flow of the code logic | failures, unknown outputs, slack, violations |
 
 Charge is the integral of the total current leaving a pixel's `q` into its charge amplifier, taken through a
@@ -158,18 +158,27 @@ The row generator `scripts/gen_row.py` writes `benches/parts/row_netlist.spice` 
 `benches/parts/row_uncompensated_netlist.spice`: 64 supply and 64 ground segments of 1.5 Ohm, 64-segment RC
 estimates on the code, sense, bias and inject lines, complete near and far pixels, and 62 lumped stand-ins.
 For the INL it writes `benches/parts/row_inl_netlist.spice`, in which the stand-ins are merged into 31 copies
-at each of pixels 32 and 33, which keeps the far drop and takes 240 kit devices out of the deck.
-Each stand-in draws the near pixel's current through a bench source that copies the near pixel's gate-to-ground
-voltage, and the amplifier current through a PMOS gated by `vbamp`.
+at each of pixels 32 and 33, which keeps the far drop and takes 540 kit devices out of the deck.
+Each stand-in draws the near pixel's degeneration current through a bench source that copies the near pixel's
+gate-to-ground voltage and holds the stand-in's source where the near pixel's sits. It draws the amplifier
+current through copies of the amplifier's six `vbamp`-gated devices, which lose current along the row as the
+local supply drops, as the amplifier does.
 
 ## Model
 
 `model/aboline_model.py` maps code, pixel position and supply to charge. Its parameters come from the block
 runs of the `model` bench at the same corner: unit current, pedestal and code resistance from the edge DAC,
 gain, offset, ground rejection, supply rejection and front-end loss from one pixel driven as in the row, the
-amplifier current, and the injection-node noise. The row drop at position k is the 1.5 Ohm segment resistance
-times the sum, over the first k segments, of the current of every pixel beyond them, 2080 times a pixel's
-current at the far end.
+amplifier current and its change with the local supply, and the injection-node noise. The row drop at position
+k is the 1.5 Ohm segment resistance times the sum, over the first k segments, of the current of every pixel
+beyond them, 2080 times a pixel's current at the far end.
+
+At every corner the model bench writes these files in its run folder, beside `model_parameters.json`:
+
+| File | Contents |
+|---|---|
+| `code_map.csv` | charge in fC of pixels 1 to 64 (rows) at codes 0 to 255 (columns), at the corner's supply |
+| `supply_sweep.csv` | near and far charge in fC at code 255, supply 1.62 to 1.98 V in 10 mV steps |
 
 ## Make targets
 
