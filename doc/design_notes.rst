@@ -277,7 +277,15 @@ the whole row at code 255:
      - 0.34%
 
 The figures come from ``signoff sim signoff/aboline.toml model --corner tt``. The project's row
-model_ground_rise holds the difference (``far_ground_rise_error_pct``) at 1% at every corner. The ``row``
+model_ground_rise holds the difference (``far_ground_rise_error_pct``) at 1% at every corner. With all three
+changes the same command reads 39.52 mV against 39.64 mV (0.29%) at slow_cold and 40.38 mV against 40.57 mV
+(0.47%) at fast_hot.
+
+The INL row keeps its merged stand-ins as they were, one PMOS of W = 3.2 um and the plain gate copy. With the
+device copies and the corrected gate source it read 21.6 and 12.7 LSB of INL in samples 1 and 2 of
+``signoff sim lowgain/lowgain.toml inl --corner lowgain_fast_hot --samples 2``, against 0.30 and 0.41 LSB
+before, and the far ground fell to 2 mV at some codes. The cause is not found yet, and the row
+``inl_stand_ins`` in ``signoff/pending`` holds it open. The ``row``
 bench at tt (``signoff sim signoff/aboline.toml row --corner tt``) reads a near-to-far error of 0.008% and a
 far full-scale charge of 5.337 fC with the new stand-ins, as before.
 

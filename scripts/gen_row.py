@@ -20,6 +20,7 @@ LINE_FARAD = 15e-15
 # 13 units take l = 61.23 um and 22 units l = 104.40 um in one piece.
 RESISTOR = "sky130_fd_pr__res_high_po_0p69"
 GATE_GAIN = 100
+INL_AMP_WIDTH = 3.2
 DEGENERATION_L = 61.23
 LOAD_L = 104.40
 
@@ -46,14 +47,6 @@ def amplifier_bias_devices(root):
     if not devices:
         raise SystemExit("gen_row: no vbamp-gated PMOS found in cells/dda.spice")
     return devices
-
-
-def with_copies(sizes, copies):
-    """Multiply a device's m by copies, adding m where it has none."""
-    match = re.search(r"\bm=(\d+)", sizes)
-    count = (int(match.group(1)) if match else 1) * copies
-    sizes = re.sub(r"\s*\bm=\d+", "", sizes)
-    return f"{sizes} m={count}" if count > 1 else sizes
 
 
 def line_segments(name, start, lines, ground):
@@ -94,28 +87,46 @@ def write_row(compensated, gate_node, root=ROOT, lumped=False, source_node="src"
                      f"vbamp_{index} inject_{index} {ground(index)} q_{label} pixel")
 
     lines.append("* lumped stand-ins")
+    if lumped:
+        lines += merged_stand_ins(model, sizes, gate_node, supply, ground)
+        return lines
     lines.append("* The controlled source stands in for the amplifier that a stand-in leaves out. It copies the")
     lines.append("* near pixel's gate-to-ground voltage and corrects it with a gain of 100 until the stand-in's")
     lines.append("* source sits where the near pixel's does, because the schematic pass device needs 3 mV less")
     lines.append("* gate-source voltage than the extracted one.")
     lines.append("* Copies of the amplifier's vbamp-gated devices, drains to the local ground, draw its")
     lines.append("* supply current, which falls along the row as the local supply drops under the edge's vbamp.")
-    if lumped:
-        lines.append("* Pixels 2 to 63 are merged into 31 copies at each of pixels 32 and 33, which load")
-        lines.append("* the segments before them with the same sum of position times current.")
-    for index, copies in stand_ins(lumped):
+    for index, _ in stand_ins(False):
         vdd, gnd = supply(index), ground(index)
-        multiplier = f" m={copies}" if copies > 1 else ""
         for number, (device, device_sizes) in enumerate(amplifier, start=1):
-            lines.append(f"xamp_{index}_{number} {gnd} vbamp_{index} {vdd} {vdd} {device} "
-                         f"{with_copies(device_sizes, copies)}")
-        lines.append(f"xload_{index} {vdd} drain_{index} {gnd} {RESISTOR} l={LOAD_L}{multiplier}")
-        lines.append(f"xpass_{index} drain_{index} gate_{index} source_{index} {gnd} {model} {sizes}"
-                     f"{multiplier}")
-        lines.append(f"xdegeneration_{index} source_{index} {gnd} {gnd} "
-                     f"{RESISTOR} l={DEGENERATION_L}{multiplier}")
+            lines.append(f"xamp_{index}_{number} {gnd} vbamp_{index} {vdd} {vdd} {device} {device_sizes}")
+        lines.append(f"xload_{index} {vdd} drain_{index} {gnd} {RESISTOR} l={LOAD_L}")
+        lines.append(f"xpass_{index} drain_{index} gate_{index} source_{index} {gnd} {model} {sizes}")
+        lines.append(f"xdegeneration_{index} source_{index} {gnd} {gnd} {RESISTOR} l={DEGENERATION_L}")
         lines.append(f"egate_{index} gate_{index} {gnd} vol='v(xnear.{gate_node}) - v({ground(1)}) + {GATE_GAIN} * "
                      f"(v(xnear.{source_node}) - v({ground(1)}) - v(source_{index}) + v({gnd}))'")
+    return lines
+
+
+def merged_stand_ins(model, sizes, gate_node, supply, ground):
+    """Write the INL row's two merged stand-ins, each one PMOS for the amplifier and a plain gate copy."""
+    # The INL row keeps these simpler stand-ins. With the device copies and the corrected gate source of
+    # the full row, a low-gain sample at fast_hot read 21.6 LSB of INL, so they wait for their own check.
+    lines = ["* The controlled source copies the near pixel's gate-to-ground voltage, standing in",
+             "* for the amplifier that a stand-in leaves out, so each draws the near pixel's current.",
+             "* Pixels 2 to 63 are merged into 31 copies at each of pixels 32 and 33, which load",
+             "* the segments before them with the same sum of position times current."]
+    width = INL_AMP_WIDTH
+    for index, copies in stand_ins(True):
+        vdd, gnd = supply(index), ground(index)
+        multiplier = f" m={copies}"
+        lines.append(f"xamp_{index} {gnd} vbamp_{index} {vdd} {vdd} sky130_fd_pr__pfet_01v8_lvt "
+                     f"w={width} l=4 ad={0.29 * width:.3f} as={0.29 * width:.3f} "
+                     f"pd={2 * (width + 0.29):.3f} ps={2 * (width + 0.29):.3f}{multiplier}")
+        lines.append(f"xload_{index} {vdd} drain_{index} {gnd} {RESISTOR} l={LOAD_L}{multiplier}")
+        lines.append(f"xpass_{index} drain_{index} gate_{index} source_{index} {gnd} {model} {sizes}{multiplier}")
+        lines.append(f"xdegeneration_{index} source_{index} {gnd} {gnd} {RESISTOR} l={DEGENERATION_L}{multiplier}")
+        lines.append(f"egate_{index} gate_{index} {gnd} xnear.{gate_node} {ground(1)} 1")
     return lines
 
 

@@ -114,13 +114,14 @@ def test_stand_in_amplifier_copies_bias_devices():
     assert not any(field.startswith("m=") for fields in copies for field in fields)
 
 
-def test_merged_stand_in_copies_multiply():
-    print("checking the merged stand-ins' copy counts")
-    assert gen_row.with_copies("w=1 l=4", 31) == "w=1 l=4 m=31"
-    assert gen_row.with_copies("w=1.5 l=1 m=4 ad=0.435", 31) == "w=1.5 l=1 ad=0.435 m=124"
-    assert gen_row.with_copies("w=1 l=4", 1) == "w=1 l=4"
+def test_merged_stand_ins_keep_one_amplifier_device():
+    print("checking the INL row's merged stand-ins")
     lines = gen_row.write_row(True, "gate", lumped=True)
-    assert len([line for line in lines if line.startswith("xamp_32_") and line.endswith(" m=31")]) == 6
+    amplifiers = [line for line in lines if line.startswith("xamp_")]
+    assert [line.split()[0] for line in amplifiers] == ["xamp_32", "xamp_33"]
+    assert all(" w=3.2 l=4 " in line and line.endswith(" m=31") for line in amplifiers)
+    assert next(line for line in lines if line.startswith("egate_32 ")).split()[1:] == [
+        "gate_32", "grow_32", "xnear.gate", "grow_1", "1"]
 
 
 def test_generator_without_bias_devices_fails(tmp_path):

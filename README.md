@@ -158,11 +158,12 @@ The row generator `scripts/gen_row.py` writes `benches/parts/row_netlist.spice` 
 `benches/parts/row_uncompensated_netlist.spice`: 64 supply and 64 ground segments of 1.5 Ohm, 64-segment RC
 estimates on the code, sense, bias and inject lines, complete near and far pixels, and 62 lumped stand-ins.
 For the INL it writes `benches/parts/row_inl_netlist.spice`, in which the stand-ins are merged into 31 copies
-at each of pixels 32 and 33, which keeps the far drop and takes 540 kit devices out of the deck.
+at each of pixels 32 and 33, which keeps the far drop and takes 550 kit devices out of the deck.
 Each stand-in draws the near pixel's degeneration current through a bench source that copies the near pixel's
 gate-to-ground voltage and holds the stand-in's source where the near pixel's sits. It draws the amplifier
 current through copies of the amplifier's six `vbamp`-gated devices, which lose current along the row as the
-local supply drops, as the amplifier does.
+local supply drops, as the amplifier does. The INL row's merged stand-ins still copy the gate voltage alone and
+draw the amplifier current through one `vbamp`-gated PMOS of W = 3.2 um.
 
 ## Model
 
