@@ -276,6 +276,81 @@ band from 4.47 to 5 MHz, about 2% of the steered state's noise. This was found w
 spectrum was checked against the bench's figure. The sweep now stops at 5.02 MHz, so its last point is
 5.01 MHz and the band is never short.
 
+Model ground rise
+-----------------
+
+The model put the far ground rise at code 255 about 1.9 mV above its own row at every corner (41.66 mV against
+39.71 mV at tt in the model bench of the last full sign-off), although the far charges agreed within 0.03%.
+Three causes were found at tt on the drawn pixel's extraction, the first two in operating points of one pixel
+and one stand-in with their supply lowered against the edge's ``vbamp``, the third in an operating point of
+the whole row at code 255:
+
+- The amplifier's bias devices hang from the local supply while ``vbamp`` comes from the edge, so the
+  amplifier current falls along the row, from 3.240 uA with no drop to 2.608 uA with 40 mV of drop. The
+  model held it constant. The model bench now reads the pixel's supply current in its lowered-supply run as
+  well, and the model takes the slope (amplifier_supply_gain, 487% per volt at tt) into each pixel's current.
+- The stand-ins drew the amplifier current through one PMOS of W = 3.2 um and L = 4 um, which gave 2.967 uA
+  with no drop, 8% short of the amplifier. Copies of the amplifier's six ``vbamp``-gated devices drew
+  3.259 uA with no drop and 2.622 uA with 40 mV, within 0.6% of the amplifier, but took the row deck to
+  1,804 kit devices against its budget of 1,500. ``scripts/gen_row.py`` now writes one PMOS with the six
+  devices' summed W/L at L = 4 um (W = 3.5 um), which keeps the deck at 1,494 kit devices.
+- Each stand-in's degeneration then sat at 300.8 mV against the near pixel's 297.5 mV, because the schematic
+  pass device needs 3.3 mV less gate-source voltage than the extracted one, and copying the near pixel's gate
+  voltage left each stand-in 0.11 uA high. The stand-in's gate source now adds 100 times the difference
+  between the near pixel's source and its own to the copied gate voltage, which brings the stand-in's
+  degeneration to 297.56 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - Model rise
+     - Row rise
+     - Difference
+   * - Before, last full sign-off
+     - 41.66 mV
+     - 39.71 mV
+     - 4.91%
+   * - Model with the amplifier's supply slope, stand-ins with the device copies
+     - 40.02 mV
+     - 40.43 mV
+     - 1.02%
+   * - Both, and the stand-in's source held at the near pixel's
+     - 40.02 mV
+     - 40.15 mV
+     - 0.34%
+   * - As above, with one PMOS of the summed W/L in place of the copies
+     - 40.02 mV
+     - 40.06 mV
+     - 0.10%
+
+The figures come from ``signoff sim signoff/aboline.toml model --corner tt``. The project's row
+model_ground_rise holds the difference (``far_ground_rise_error_pct``) at 1% at every corner. The final
+figures at every corner are in the datasheet.
+
+The INL row's merged stand-ins take the same PMOS but keep the plain gate copy. With the six device copies
+and the corrected gate source they read 21.6 and 12.7 LSB of INL in samples 1 and 2 of
+``signoff sim lowgain/lowgain.toml inl --corner lowgain_fast_hot --samples 2``, against 0.30 and 0.41 LSB
+before, and the far ground fell to 2 mV at some codes, so the feedback through 31 merged copies upsets the
+long transient. The plain copy leaves each merged stand-in about 0.11 uA high, which raises the far drop by
+under 1%. The ``row`` bench at tt (``signoff sim signoff/aboline.toml row
+--corner tt``) reads a near-to-far error of 0.003% and a far full-scale charge of 5.337 fC with the final
+stand-ins.
+
+Model figures and their fault
+-----------------------------
+
+The model bench also prints the charge of one code step at the far pixel, which is the model's far charge at
+code 255 less that at code 0, over 255. The project's row far_step_charge_typical holds it at tt between
+18.5 and 20.4 aF, the full-scale window of fs_charge_typical over its 265 steps. The clean run reads
+20.14 aF.
+
+The planted fault ``tests/faults/code_resistor_digits.patch`` types the code resistor's length with two
+digits swapped (3.86 um in place of 3.68 um). The code voltage rises by about 4% at both ends of the code,
+so the pedestal still reads ten units and the code checks pass, and every model parameter stays in its
+range. Applied to a copy of the tree and run with ``signoff sim signoff/aboline.toml model --corner tt``,
+it gives a far step of 20.90 aF and misses the row.
+
 Run times
 ---------
 
@@ -501,3 +576,73 @@ crossing, which is expected and not a finding. The record has these findings:
 
 The thinnest margins that hold are the far pixel's load mirror at 53 mV at both ff crossings, pair B at
 70 mV there, and the near-to-far error of 0.29% at ``crossing_fast_hot``.
+
+Code check at low gain
+----------------------
+
+The pedestal is ten high-gain unit currents at both gains, while the unit current halves at low gain. The code
+voltage is therefore (code + 10) LSB with ``hg`` high and (code + 20) LSB with ``hg`` low, where the LSB is the
+code-255 voltage over 265 or 275. The first code checks assumed (code + 10) LSB at both gains, so every bench
+that sets a code stopped with ``Error:`` at low gain. The shared check (``benches/parts/code_bits.spice``) and
+the checks of ``inl`` and ``dac`` now read ``hg`` at each operating point or sample and take the pedestal from
+it, high being above half the supply. The ``dac`` bench also steps codes 0, 1, 16, 128, 254 and 255 with ``hg``
+low and prints ``code_error_lg_lsb`` for the project's row dac_code_error_low_gain (at most 1 LSB). At tt
+(``signoff sim signoff/aboline.toml dac --corner tt``) the code error is 0.002 LSB at high gain and 0.045 LSB
+at low gain, where the LSB is 0.563 mV.
+
+Low-gain INL record
+-------------------
+
+The specification's INL rows are written for high gain. You record the far-pixel INL at low gain with
+``make lowgain-inl``, which is not part of CI. The target runs
+``signoff sim lowgain/lowgain.toml inl --corner lowgain_fast_hot -j 2`` and keeps its output in
+``build/lowgain_inl.log`` and ``build/lowgain``. The configuration includes the sign-off's own and adds one
+corner, ``lowgain_fast_hot``, with the fast_hot conditions (ff, 1.98 V, 70 C, resistors and capacitors low)
+and the parameter ``high_gain = 0``. The row stimulus drives ``hg`` at ``vdd * high_gain``, and the deck's own
+default of 1 holds every sign-off corner at high gain. The run takes the far_inl rows' 10 mismatch samples
+(seeds 1 to 10) over codes 0 to 255 on the row with merged stand-ins.
+
+The first record ran on the row whose stand-ins drew the amplifier current through one PMOS of W = 3.2 um
+(see the model's ground rise below). Every sample reads ``hg`` low and a code voltage of 133 to 144 mV at
+code 255 with a pedestal of 20 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Far INL (LSB)
+     - Code error (LSB)
+   * - 1
+     - 0.304
+     - 0.172
+   * - 2
+     - 0.412
+     - 0.131
+   * - 3
+     - 0.483
+     - 0.088
+   * - 4
+     - 0.426
+     - 0.111
+   * - 5
+     - 0.315
+     - 0.197
+   * - 6
+     - 0.335
+     - 0.411
+   * - 7
+     - 0.332
+     - 0.250
+   * - 8
+     - 0.410
+     - 0.011
+   * - 9
+     - 0.280
+     - 0.124
+   * - 10
+     - 0.365
+     - 0.148
+
+The worst sample is sample 3 at 0.483 LSB, under the 1 LSB binding limit and 0.017 LSB under the 0.5 LSB
+stretch, so no sample misses either. The run took 3,900 s of CPU (65 CPU minutes, 6.5 a sample) and 33 minutes
+on two cores while other jobs shared the machine.

@@ -19,6 +19,8 @@ LINE_FARAD = 15e-15
 # One unit (w = 0.69 um, l = 3.68 um) reads 2259 ohm and every further um 471 ohm at tt, so
 # 13 units take l = 61.23 um and 22 units l = 104.40 um in one piece.
 RESISTOR = "sky130_fd_pr__res_high_po_0p69"
+GATE_GAIN = 100
+AMP_LENGTH = 4
 DEGENERATION_L = 61.23
 LOAD_L = 104.40
 
@@ -35,6 +37,18 @@ def pass_device(root):
     return match.group(1), match.group(2).strip()
 
 
+def amplifier_bias_devices(root):
+    """Return (model, sizes) of every vbamp-gated PMOS in cells/dda.spice, one entry a device."""
+    devices = []
+    for line in (root / "cells" / "dda.spice").read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if len(fields) > 5 and fields[0].lower().startswith("x") and fields[2] == "vbamp" and "pfet" in fields[5]:
+            devices.append((fields[5], " ".join(fields[6:])))
+    if not devices:
+        raise SystemExit("gen_row: no vbamp-gated PMOS found in cells/dda.spice")
+    return devices
+
+
 def line_segments(name, start, lines, ground):
     """Write one 64-segment RC line, returning its tap names."""
     taps = []
@@ -48,8 +62,9 @@ def line_segments(name, start, lines, ground):
     return taps
 
 
-def write_row(compensated, amp_width, gate_node, root=ROOT, lumped=False):
+def write_row(compensated, gate_node, root=ROOT, lumped=False, source_node="src"):
     model, sizes = pass_device(root)
+    amplifier = amplifier_bias_devices(root)
     supply = lambda index: f"vrow_{index}"
     ground = lambda index: f"grow_{index}"
     lines = []
@@ -72,24 +87,45 @@ def write_row(compensated, amp_width, gate_node, root=ROOT, lumped=False):
                      f"vbamp_{index} inject_{index} mask_{label} q_{label} pixel")
 
     lines.append("* lumped stand-ins")
-    lines.append("* The controlled source copies the near pixel's gate-to-ground voltage, standing in")
-    lines.append("* for the amplifier that a stand-in leaves out, so each draws the near pixel's current.")
+    lines.append("* One PMOS of the amplifier's summed vbamp-gated W/L draws its supply current from the local")
+    lines.append("* rails, so that current falls along the row as the amplifier's does.")
     if lumped:
-        lines.append("* Pixels 2 to 63 are merged into 31 copies at each of pixels 32 and 33, which load")
-        lines.append("* the segments before them with the same sum of position times current.")
+        lines.append("* The controlled source copies the near pixel's gate-to-ground voltage, standing in for the")
+        lines.append("* amplifier that a stand-in leaves out. Pixels 2 to 63 are merged into 31 copies at each of")
+        lines.append("* pixels 32 and 33, which load the segments before them with the same sum of position times")
+        lines.append("* current.")
+    else:
+        lines.append("* The controlled source stands in for the amplifier that a stand-in leaves out. It copies the")
+        lines.append("* near pixel's gate-to-ground voltage and corrects it with a gain of 100 until the stand-in's")
+        lines.append("* source sits where the near pixel's does, because the schematic pass device needs 3 mV less")
+        lines.append("* gate-source voltage than the extracted one.")
+    width = amplifier_width(amplifier)
     for index, copies in stand_ins(lumped):
         vdd, gnd = supply(index), ground(index)
         multiplier = f" m={copies}" if copies > 1 else ""
         lines.append(f"xamp_{index} {gnd} vbamp_{index} {vdd} {vdd} sky130_fd_pr__pfet_01v8_lvt "
-                     f"w={amp_width} l=4 ad={0.29 * amp_width:.3f} as={0.29 * amp_width:.3f} "
-                     f"pd={2 * (amp_width + 0.29):.3f} ps={2 * (amp_width + 0.29):.3f}{multiplier}")
+                     f"w={width:.3g} l={AMP_LENGTH} ad={0.29 * width:.3f} as={0.29 * width:.3f} "
+                     f"pd={2 * (width + 0.29):.3f} ps={2 * (width + 0.29):.3f}{multiplier}")
         lines.append(f"xload_{index} {vdd} drain_{index} {gnd} {RESISTOR} l={LOAD_L}{multiplier}")
-        lines.append(f"xpass_{index} drain_{index} gate_{index} source_{index} {gnd} {model} {sizes}"
-                     f"{multiplier}")
-        lines.append(f"xdegeneration_{index} source_{index} {gnd} {gnd} "
-                     f"{RESISTOR} l={DEGENERATION_L}{multiplier}")
-        lines.append(f"egate_{index} gate_{index} {gnd} xnear.{gate_node} {ground(1)} 1")
+        lines.append(f"xpass_{index} drain_{index} gate_{index} source_{index} {gnd} {model} {sizes}{multiplier}")
+        lines.append(f"xdegeneration_{index} source_{index} {gnd} {gnd} {RESISTOR} l={DEGENERATION_L}{multiplier}")
+        if lumped:
+            # The merged row keeps the plain copy, because the corrected source upset the INL's long transient
+            lines.append(f"egate_{index} gate_{index} {gnd} xnear.{gate_node} {ground(1)} 1")
+        else:
+            lines.append(f"egate_{index} gate_{index} {gnd} vol='v(xnear.{gate_node}) - v({ground(1)}) + "
+                         f"{GATE_GAIN} * (v(xnear.{source_node}) - v({ground(1)}) - v(source_{index}) + v({gnd}))'")
     return lines
+
+
+def amplifier_width(devices):
+    """Return the width at AMP_LENGTH of one PMOS with the summed W/L of the amplifier's bias devices."""
+    total = 0.0
+    for _, sizes in devices:
+        width = float(re.search(r"\bw=([0-9.]+)", sizes).group(1))
+        length = float(re.search(r"\bl=([0-9.]+)", sizes).group(1))
+        total += width / length
+    return AMP_LENGTH * total
 
 
 def stand_ins(lumped):
@@ -102,8 +138,6 @@ def stand_ins(lumped):
 
 def main():
     parser = argparse.ArgumentParser(description="write the 64-pixel row netlists")
-    parser.add_argument("--amp-width", type=float, default=3.2,
-                        help="stand-in amplifier-current PMOS width, um (1 uA per um)")
     parser.add_argument("--gate-node", default="gate", help="pass gate net inside the pixel level")
     parser.add_argument("--root", default=str(ROOT), help="project tree to read and write")
     arguments = parser.parse_args()
@@ -113,7 +147,7 @@ def main():
             (False, False, "row_uncompensated", "row_uncompensated", "ground sensed at the edge"),
             (True, True, "row_inl", "inl", "compensated, stand-ins merged"))
     for compensated, lumped, name, bench, title in rows:
-        body = write_row(compensated, arguments.amp_width, arguments.gate_node, root, lumped)
+        body = write_row(compensated, arguments.gate_node, root, lumped)
         path = root / "benches" / "parts" / f"{name}_netlist.spice"
         header = [f"* Row netlist, {title}",
                   "* Generated by scripts/gen_row.py; edit the generator, not this file."]
