@@ -57,9 +57,10 @@ Plan
      - The amplifiers' own 3 uA per pixel was missing from the row drop (41.6 mV at code 255, not 32 mV), and a
        weak-inversion bias from an edge-referenced ``vbamp`` falls to 26% at the far pixel.
      - medium
-     - Stand-ins draw the amplifier current through copies of its ``vbamp``-gated devices. The amplifier
-       bias devices run in strong inversion and keep at least 50% of their current at the far pixel.
-     - ``row`` prints the far-end drop; ``loop`` runs the far pixel at its true bias
+     - Stand-ins draw the amplifier current through one PMOS of the amplifier's summed ``vbamp``-gated W/L,
+       from the local rails. The amplifier bias devices keep at least 50% of their current at the far pixel.
+     - ``row`` prints the far-end drop; the project's rows far_amp_bias (``headroom``) and model_ground_rise
+       (the model's far rise against the row's); ``loop`` runs the far pixel at its true bias
    * - 6
      - Pair A sits 0.26 to 0.34 V above pair B. Uncascoded tails then differ by that voltage over their Early
        voltage, and at 0.12% of error per 1% of tail ratio the 0.5% row needs an Early voltage of 10 V.
