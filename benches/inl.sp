@@ -3,22 +3,24 @@
 .include benches/parts/row_stimulus.spice
 
 * code staircase, one code every 5 us, 1 kOhm and 1 ns edges
-* Each bit is a pulse train, so code k holds from (k - 0.5) to (k + 0.5) times 5 us.
-vbit0 bit0 0 pulse(0 {vdd} 2.5e-06 1n 1n 4.999e-06 1e-05)
+* Each bit is a pulse train, so code k holds from 20 us + (k - 0.5) x 5 us for 5 us.
+* Code 0 holds for 22.5 us, because the operating point that starts the run can come out unsettled
+* after gmin stepping, and the row then needs more than a code's dwell to reach its state.
+vbit0 bit0 0 pulse(0 {vdd} 2.25e-05 1n 1n 4.999e-06 1e-05)
 rbit0 bit0 code0 1k
-vbit1 bit1 0 pulse(0 {vdd} 7.5e-06 1n 1n 9.999e-06 2e-05)
+vbit1 bit1 0 pulse(0 {vdd} 2.75e-05 1n 1n 9.999e-06 2e-05)
 rbit1 bit1 code1 1k
-vbit2 bit2 0 pulse(0 {vdd} 1.75e-05 1n 1n 1.9999e-05 4e-05)
+vbit2 bit2 0 pulse(0 {vdd} 3.75e-05 1n 1n 1.9999e-05 4e-05)
 rbit2 bit2 code2 1k
-vbit3 bit3 0 pulse(0 {vdd} 3.75e-05 1n 1n 3.9999e-05 8e-05)
+vbit3 bit3 0 pulse(0 {vdd} 5.75e-05 1n 1n 3.9999e-05 8e-05)
 rbit3 bit3 code3 1k
-vbit4 bit4 0 pulse(0 {vdd} 7.75e-05 1n 1n 7.9999e-05 0.00016)
+vbit4 bit4 0 pulse(0 {vdd} 9.75e-05 1n 1n 7.9999e-05 0.00016)
 rbit4 bit4 code4 1k
-vbit5 bit5 0 pulse(0 {vdd} 0.0001575 1n 1n 0.000159999 0.00032)
+vbit5 bit5 0 pulse(0 {vdd} 0.0001775 1n 1n 0.000159999 0.00032)
 rbit5 bit5 code5 1k
-vbit6 bit6 0 pulse(0 {vdd} 0.0003175 1n 1n 0.000319999 0.00064)
+vbit6 bit6 0 pulse(0 {vdd} 0.0003375 1n 1n 0.000319999 0.00064)
 rbit6 bit6 code6 1k
-vbit7 bit7 0 pulse(0 {vdd} 0.0006375 1n 1n 0.000639999 0.00128)
+vbit7 bit7 0 pulse(0 {vdd} 0.0006575 1n 1n 0.000639999 0.00128)
 rbit7 bit7 code7 1k
 
 .control
@@ -32,7 +34,7 @@ save v(code) v(sense) v(xfar.src) v(grow_64) v(hg)
 * merged stand-ins.
 alter @vinject[pulse] = [ 0 0 1 1n 1n 1 2 ]
 option klu bypass=1
-tran 10n 1.2775m 0 1u
+tran 10n 1.2975m 0 1u
 
 * sample each code at the end of its step
 * The far pixel settles with a time constant near 1 us, so a sample at the middle of the step sits
@@ -41,7 +43,7 @@ let far_volts = vector(256)
 let code_volts = vector(256)
 let index = 0
 while index < 256
-  let sample_time = index * 5u + 2.25u
+  let sample_time = index * 5u + 22.25u
   meas tran far_now find v(xfar.src) at=$&sample_time
   meas tran ground_now find v(grow_64) at=$&sample_time
   meas tran code_now find v(code) at=$&sample_time
@@ -54,8 +56,8 @@ let codes = vector(256)
 
 * check the code voltage at codes 0 and 255 against (code + pedestal) LSB
 * The pedestal is 10 LSB with hg high and 20 LSB with hg low, where the unit current halves.
-meas tran gain_zero find v(hg) at=2.25u
-meas tran gain_full find v(hg) at=1.27725m
+meas tran gain_zero find v(hg) at=22.25u
+meas tran gain_full find v(hg) at=1.29725m
 let pedestal_zero = 20
 if gain_zero > vdd_level / 2
   let pedestal_zero = 10

@@ -124,7 +124,48 @@ RESULTS_TABLE
 
 ## Plots
 
-PLOTS
+The plots are drawn by `make datasheet-plots` (`scripts/datasheet_plots.py`) from the spec folder of the
+sign-off run that gave the results above, and the line under each plot names its runs and corners.
+
+![Far-pixel charge, INL and DNL against code](charge_vs_code.png)
+
+The far pixel's charge against code at slow_cold and fast_hot, from the `inl` bench (one mismatch sample of
+each corner's run). The bench measures the far pixel's degeneration voltage at each code, and the plot scales
+it to charge by the model's charge gain at the same corner. INL and DNL are taken against the least-squares
+line through all 256 codes. Note that ngspice's default tolerance adds up to about 0.3 LSB of noise from code
+to code at high codes, so the INL figures overstate the circuit's own.
+
+![Spread of one-pixel full-scale charge](fs_charge_spread.png)
+
+The full-scale charge of one pixel over the 30 mismatch samples of the `pixel` bench at tt.
+
+![Near-to-far error against pixel position](near_far_position.png)
+
+The error of each pixel's full-scale charge against the near pixel's, from the model at every corner, with
+the near and far pixels of the transistor `row` bench.
+
+![Far-pixel full-scale charge against supply](charge_vs_supply.png)
+
+The far pixel's full-scale charge against the supply, from the model's supply sweep at every corner, with the
+transistor `row` bench at each corner's own supply.
+
+![Noise density at the injection node](inj_noise_density.png)
+
+The noise density at `inj` at code 16 with the current parked and steered, from the `noise` bench
+(`.noise`) at every corner.
+
+## Layout
+
+The pixel core (`dda`, `pass_stage` and `pulser` with both capacitors) is drawn as one cell by
+`layout/pixel.tcl`, which `make layout` runs in Magic. It measures 52.15 um by 46.12 um, 2,440 um2. Each
+input pair is common-centroid over two rows, the tail mirrors sit side by side, the load and dummy strings are
+interleaved, and every resistor is the same 0.69 um wide poly unit as the edge code resistor. The compensation
+capacitor sits over the amplifier, and the injection capacitor sits at the far end of the steering row, away
+from the inject line and the steering logic. The extraction shows no capacitance from the inject nets to `q`.
+The nets `src`, `gate`, `d` and `inj` are labelled, so benches probe them on the extraction as on the
+schematic.
+
+![Drawn pixel core, 52.15 um by 46.12 um](pixel_layout.png)
 
 ## Files
 
