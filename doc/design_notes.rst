@@ -75,7 +75,7 @@ INL start
 ---------
 
 The release sign-off run read a far INL of 16.6 LSB in mismatch sample 2 at slow_cold (``signoff run
-signoff/aboline.toml --release``), where the same sample had read 0.45 LSB before the stand-ins changed. The
+signoff/aboline.toml --release``), where no sample had read over 0.53 LSB before the stand-ins changed. The
 transient's starting operating point needed gmin stepping there, and at the code-0 sample, 2.25 us into the
 run, the far ground sat at 6.8 mV against its settled 10.0 mV and the far source 18 LSB from its line. Every
 later code was in place. Code 0 now holds for 22.5 us before the staircase starts, and the same sample reads

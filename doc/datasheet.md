@@ -55,7 +55,7 @@ which raises every charge by about 5.7% over the schematic.
 | vdd | supply | local row supply | 1.62 to 1.98 V at the edge, less the row drop (up to 42 mV) |
 | ground | supply | local row ground, which returns the pixel's current | rises up to 42 mV at the far pixel |
 | gsense | input | ground sense, tied to the pixel's own ground where the degeneration current returns | carries no current |
-| code | input | code voltage from the edge | 11 to 300 mV above `sense` at tt, up to 340 mV with resistors high |
+| code | input | code voltage from the edge | 11 to 298 mV above `sense` at tt, up to 326 mV at slow_cold |
 | sense | input | sense line from the edge | carries no current |
 | vbamp | input | amplifier bias, a gate voltage from the edge reference | set by the edge |
 | inject | input | inject strobe, shared by the row; a rising edge injects | 0 to vdd, about 1 ns edges, through at most 1 kOhm |
@@ -120,7 +120,62 @@ jump from code 0 to 255 puts in about 11 LSB at tt.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run of `signoff run signoff/aboline.toml --release` on 2026-12-21, on the
+design of this revision. The core's area is from `signoff run signoff/pixel.toml --release` of the same day.
+A figure at a corner is the worst over that corner's runs (mismatch samples, codes and steering states). The
+corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot
+(ff, 1.98 V, 70 C, resistors and capacitors low). The Source column says whether a figure comes from the
+schematic, from the extraction of the drawn pixel core (capacitance only) or from the model. "Extracted
+pixel, schematic edge" means the row's near and far pixels from the extraction and the edge from its
+schematic. Rows marked (own) are the project's own, beside the specification's.
+
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Near-to-far error in full-scale charge | at most 0.5% | 0.003% | 0.019% | 0.297% | extracted pixel, schematic edge |
+| Same, without compensation (reference case) | at least 8% | 13.02% |  |  | extracted pixel, schematic edge |
+| Far-pixel full-scale charge | 3.2 to 7.8 fC; 4.9 to 5.4 fC at tt | 5.337 fC | 7.008 fC | 3.927 fC | extracted pixel, schematic edge |
+| Pixel-to-pixel sigma of full-scale charge, 30 samples | at most 2% | 1.50% |  |  | extracted pixel |
+| Far-pixel INL, worst of 10 samples | at most 1 LSB (stretch 0.5) |  | 0.37 LSB | 0.47 LSB | extracted pixel, schematic edge |
+| Injection-node noise at code 16, 1 kHz to 5 MHz (.noise estimate, both steering states) | at most 400 uVrms (stretch 300) | 221 uVrms | 212 uVrms | 230 uVrms | extracted pixel, schematic edge |
+| Masked-pixel charge at code 255, 70 C | at most 0.25 LSB | 3.9e-07 LSB | 7.3e-07 LSB | 7.4e-07 LSB | extracted pixel |
+| Amplifier phase margin, least of near and far pixel, codes 0, 16, 255, both steering states | at least 55 deg | 72.8 deg | 73.7 deg | 72.4 deg | extracted pixel |
+| Pixel power at code 0 | at most 10 uW | 6.60 uW |  |  | extracted pixel |
+| Model against its own row, far full-scale charge | at most 1% | 0.014% | 0.015% | 0.018% | model against extracted pixel, schematic edge |
+| Logic bench failures | 0 | 0 |  |  | RTL |
+| Unknown outputs after reset | 0 | 0 |  |  | RTL |
+| Routed code logic, setup slack (slow corner, 5% derate) | at least 0 ns | 32.99 ns |  |  | routed netlist |
+| Routed code logic, hold slack (fast corner, 5% derate) | at least 0 ns | 0.099 ns |  |  | routed netlist |
+| Routed code logic, DRC violations | 0 | 0 |  |  | routed layout |
+| Routed code logic, antenna violations | 0 | 0 |  |  | routed layout |
+| Charge into a masked far pixel in any clock period of a code change (own) | at most 0.25 LSB | 0.020 LSB | 0.019 LSB | 0.020 LSB | extracted pixel, schematic edge |
+| Pass source movement for 10 mV of ground sense (own) | 9.8 to 10.2 mV | 9.99 mV | 10.00 mV | 9.86 mV | extracted pixel |
+| Model against its own row, far ground rise at code 255 (own) | at most 1% | 0.10% | 0.78% | 0.34% | model against extracted pixel, schematic edge |
+| Charge of one code step at the far pixel (own) | 18.5 to 20.4 aF at tt | 20.14 aF |  |  | model |
+| Code voltage against (code + 10) LSB, high gain (own) | at most 1 LSB | 0.002 LSB | 0.003 LSB | 0.002 LSB | schematic |
+| Code voltage against (code + 20) LSB, low gain (own) | at most 1 LSB | 0.045 LSB | 0.101 LSB | 0.038 LSB | schematic |
+| Pedestal in high-gain units, both gains (own) | 9.5 to 10.5 | 10.00 | 10.00 | 10.00 | schematic |
+| Unit-cell current spread over 64 cells, worst of 3 samples (own) | at most 1.5% | 0.80% |  |  | schematic |
+| Decoder output errors in .op, .dc and .tran (own) | 0 | 0 | 0 | 0 | schematic |
+| Far amplifier bias against the near one's (own) | at least 50% | 79.2% | 77.7% | 81.1% | schematic |
+| Pair A's tail beyond saturation, far pixel, 1.62 V (own) | at least 50 mV | 412 mV | 285 mV | 554 mV | schematic |
+| Pass device beyond saturation, far pixel, 1.62 V (own) | at least 50 mV | 211 mV | 160 mV | 264 mV | schematic |
+| Steering devices beyond saturation, far pixel, 1.62 V (own) | at least 50 mV | 244 mV | 227 mV | 254 mV | schematic |
+| Pass gate below the far pixel's local supply, 1.62 V (own) | at least 200 mV | 578 mV | 505 mV | 660 mV | schematic |
+| Tail B against tail A current, far pixel (own) | at most 2% | 0.004% | 0.016% | 0.001% | schematic |
+| Drawn pixel core area (own) | at most 2,500 um2 | 2,440 um2 | | | layout |
+
+The stretch rows are an INL of 0.5 LSB and a noise of 300 uVrms; they gate nothing. Both are met in this run, the INL at fast_hot by 0.035 LSB, which is within
+the solver noise that the design notes describe. The pixel sigma,
+the pixel power, the uncompensated case and the logic rows are judged once, at tt or without corners. The
+drawn core also passes DRC in Magic and KLayout and LVS in `signoff run signoff/pixel.toml`, which holds the
+masked-charge row on the extraction at every corner.
+
+The `code_change` bench also prints the charge of a direct jump from code 0 to 255 without the register, for
+comparison: 11.3 LSB into the far front end at tt, 9.7 at slow_cold and 12.7 at fast_hot. The far-pixel INL at
+low gain was recorded at fast_hot with `make lowgain-inl` (10 samples, outside CI): at most 0.48 LSB, on the
+INL row's earlier stand-ins of W = 3.2 um (see the design notes). The short benches at the crossings of the
+ranges were recorded with `make crossings` on the same circuits, before this revision's changes to the row's
+stand-ins and the benches, and the record is in the design notes.
 
 ## Plots
 
