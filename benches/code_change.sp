@@ -14,7 +14,7 @@ let high_gain = 1
 if v(hg) < vdd_level / 2
   let high_gain = 0
 end
-let pedestal_now = 20 - 10 * high_gain
+let pedestal_now = (2 - high_gain) * pedestal_units
 let lsb_now = lsb
 set pedestal_lsb = "$&pedestal_now"
 set code_lsb = "$&lsb_now"

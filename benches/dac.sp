@@ -1,6 +1,7 @@
 DAC operating points
 
 .include "cells/dac_array.spice"
+.include benches/parts/design.spice
 
 * Supply, bench reference current and gain select
 vdd vdd 0 {vdd}
@@ -223,8 +224,8 @@ let codes[4] = 254
 let codes[5] = 255
 
 * Compare each gain with (code + pedestal) LSB, the LSB taken from code 255
-* The pedestal is ten high-gain units at either gain and the unit halves at low gain, so it is
-* 10 LSB with hg high and 20 LSB with hg low. Each point takes its pedestal from its own hg.
+* The pedestal is the same number of high-gain units at either gain and the unit halves at low gain,
+* so it counts twice as many LSB with hg low. Each point takes its pedestal from its own hg.
 let voltages = vector(6)
 let voltages[0] = $voltage_0
 let voltages[1] = $voltage_1
@@ -239,7 +240,7 @@ let gains[2] = $gain_16
 let gains[3] = $gain_128
 let gains[4] = $gain_254
 let gains[5] = $gain_255
-let pedestals = 20 - 10 * (gains gt $supply / 2)
+let pedestals = pedestal_units * (2 - (gains gt $supply / 2))
 let code_lsb_mv = voltages[5] / (255 + pedestals[5])
 let code_error_lsb = vecmax(abs(voltages / code_lsb_mv - codes - pedestals))
 
@@ -257,7 +258,7 @@ let gains_lg[2] = $gain_16_lg
 let gains_lg[3] = $gain_128_lg
 let gains_lg[4] = $gain_254_lg
 let gains_lg[5] = $gain_255_lg
-let pedestals_lg = 20 - 10 * (gains_lg gt $supply / 2)
+let pedestals_lg = pedestal_units * (2 - (gains_lg gt $supply / 2))
 let code_lsb_lg_mv = voltages_lg[5] / (255 + pedestals_lg[5])
 let code_error_lg_lsb = vecmax(abs(voltages_lg / code_lsb_lg_mv - codes - pedestals_lg))
 let code_pedestal_lg_lsb = pedestals_lg[0]
@@ -313,14 +314,15 @@ echo "headroom_sink_cascode_mv = $&headroom_sink_cascode_mv"
 echo "headroom_sink_amp_mv = $&headroom_sink_amp_mv"
 
 * Stop on absurd figures
-if code_voltage_255_mv < 200 or code_voltage_255_mv > 420
+let pedestal_design_mv = pedestal_units * code_lsb_design * 1000
+if (code_voltage_255_mv < 200) | (code_voltage_255_mv > 420)
   echo "Error: code voltage at 255 is $&code_voltage_255_mv mV, outside 200 to 420 mV"
 end
-if code_voltage_0_mv < 5 or code_voltage_0_mv > 20
-  echo "Error: code voltage at 0 is $&code_voltage_0_mv mV, outside 5 to 20 mV"
+if (code_voltage_0_mv < 0.5 * pedestal_design_mv) | (code_voltage_0_mv > 1.5 * pedestal_design_mv)
+  echo "Error: code voltage at 0 is $&code_voltage_0_mv mV, outside half to one and a half times $&pedestal_design_mv mV"
 end
 if code_error_lsb > 1
-  echo "Error: code voltage at high gain is $&code_error_lsb LSB off (code + 10) LSB"
+  echo "Error: code voltage at high gain is $&code_error_lsb LSB off (code + $&pedestal_units) LSB"
 end
 if code_error_lg_lsb > 1
   echo "Error: code voltage at low gain is $&code_error_lg_lsb LSB off (code + $&code_pedestal_lg_lsb) LSB"

@@ -1,18 +1,19 @@
 Pixel headroom at the far and near ends of the row
 .include benches/parts/charge_amp.spice
+.include benches/parts/design.spice
 
 * Supply the far pixel through the row drop at code 255
 vsupply vdd 0 {vdd}
-vlocal vdd pixel_vdd 41.6m
-vground pixel_ground 0 41.6m
+vlocal vdd pixel_vdd {far_drop_full}
+vground pixel_ground 0 {far_drop_full}
 
 * Build vbamp from 1 uA at the edge
 xbias vbamp vbamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ibias vbamp 0 1u
 
 * Drive the code line like the DAC at code 255
-icode 0 code 132.5u
-xcoderes code 0 0 sky130_fd_pr__res_high_po_0p69 l=3.68
+icode 0 code {code_steps * unit_current_design}
+xcoderes code 0 code_resistor
 
 * Steer into the load
 vmask mask 0 0

@@ -55,16 +55,16 @@ end
 let codes = vector(256)
 
 * check the code voltage at codes 0 and 255 against (code + pedestal) LSB
-* The pedestal is 10 LSB with hg high and 20 LSB with hg low, where the unit current halves.
+* The pedestal counts twice as many LSB with hg low, where the unit current halves.
 meas tran gain_zero find v(hg) at=22.25u
 meas tran gain_full find v(hg) at=1.29725m
-let pedestal_zero = 20
+let pedestal_zero = 2 * pedestal_units
 if gain_zero > vdd_level / 2
-  let pedestal_zero = 10
+  let pedestal_zero = pedestal_units
 end
-let pedestal_full = 20
+let pedestal_full = 2 * pedestal_units
 if gain_full > vdd_level / 2
-  let pedestal_full = 10
+  let pedestal_full = pedestal_units
 end
 let lsb = code_volts[255] / (255 + pedestal_full)
 let code_error_lsb = abs(code_volts[0] / lsb - pedestal_zero)

@@ -1,5 +1,6 @@
 Pixel loop stability at the near and far ends of the row
 .include benches/parts/charge_amp.spice
+.include benches/parts/design.spice
 
 * Supply the pixel through the row drop, set for each case below
 vsupply vdd 0 {vdd}
@@ -11,8 +12,8 @@ xbias vbamp vbamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 ibias vbamp 0 1u
 
 * Drive the code line like the DAC
-icode 0 code 132.5u
-xcoderes code 0 0 sky130_fd_pr__res_high_po_0p69 l=3.68
+icode 0 code {code_steps * unit_current_design}
+xcoderes code 0 code_resistor
 
 vmask mask 0 0
 vinject inject_drive 0 0
@@ -46,8 +47,8 @@ foreach far 0 1
     set position = "far"
   end
   foreach code 0 16 255
-    let current = ($code + 10)*0.5e-6
-    let drop = $far*(10.6e-3 + 31e-3*$code/255)
+    let current = ($code + pedestal_units)*unit_current_design
+    let drop = $far*(far_drop_zero + (far_drop_full - far_drop_zero)*$code/255)
     alter icode dc = $&current
     alter vlocal dc = $&drop
     alter vground dc = $&drop

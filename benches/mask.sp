@@ -1,6 +1,7 @@
 Masked pixel charge beside an enabled pixel
 .include cells/pixel.spice
 .include benches/parts/charge_amp.spice
+.include benches/parts/design.spice
 
 vsupply vdd 0 {vdd}
 
@@ -9,8 +10,8 @@ xbias vbamp vbamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 ibias vbamp 0 1u
 
 * Drive the code line like the DAC at code 255
-icode 0 code 132.5u
-xcoderes code 0 0 sky130_fd_pr__res_high_po_0p69 l=3.68
+icode 0 code {code_steps * unit_current_design}
+xcoderes code 0 code_resistor
 
 * Share the inject line, mask one pixel
 vinject inject_drive 0 pulse(0 {vdd} 1u 1n 1n 2u 10u)
@@ -61,7 +62,7 @@ echo "masked_charge_ac = $&masked_ac"
 if (enabled_fc < 1)
   echo "Error: enabled pixel injected no charge"
 end
-let masked_lsb = abs(masked_charge)/(abs(enabled_charge)/265)
+let masked_lsb = abs(masked_charge)/(abs(enabled_charge)/code_steps)
 echo "masked_charge_lsb = $&masked_lsb"
 .endc
 .end

@@ -4,6 +4,7 @@
 .include cells/pixel.spice
 .include cells/edge.spice
 .include benches/parts/charge_amp.spice
+.include benches/parts/design.spice
 
 * edge supply, reference current and gain select
 vsupply vdd 0 dc {vdd} ac 1

@@ -1,6 +1,7 @@
 Pixel full-scale charge and ground sense sign
 .include cells/pixel.spice
 .include benches/parts/charge_amp.spice
+.include benches/parts/design.spice
 .param code = 255
 
 * Supply the pixel through an ammeter
@@ -14,8 +15,8 @@ ibias vbamp 0 1u
 * Drive the code line like the DAC
 * A plain resistor stands for the DAC's source impedance: the code resistor is shared by the whole row, so its
 * mismatch must not enter the pixel-to-pixel spread.
-vcode code_source 0 {(code+10)*1.132m}
-rcode code_source code 2.26k
+vcode code_source 0 {(code + pedestal_units) * code_lsb_design}
+rcode code_source code {code_resistance_design}
 
 * Hold gsense at ground, inject once
 vgsense gsense 0 0
@@ -41,8 +42,8 @@ tran 1n 3u 0 2n
 meas tran code_v find v(code) at=0.9u
 let code_mv = code_v*1000
 echo "code_voltage_mv = $&code_mv"
-let expected = (255+10)*1.132
-if (abs(code_mv - expected) > 1.132)
+let expected = code_steps*code_lsb_design*1000
+if (abs(code_mv - expected) > code_lsb_design*1000)
   echo "Error: code voltage $&code_mv mV far from $&expected mV"
 end
 

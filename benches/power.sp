@@ -1,6 +1,7 @@
 Pixel power at code 0
 .include cells/pixel.spice
 .include benches/parts/charge_amp.spice
+.include benches/parts/design.spice
 
 * Supply the pixel alone through its own source
 vsupply vdd 0 {vdd}
@@ -11,8 +12,8 @@ xbias vbamp vbamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 ibias vbamp 0 1u
 
 * Drive the code line like the DAC at code 0
-icode 0 code 5u
-xcoderes code 0 0 sky130_fd_pr__res_high_po_0p69 l=3.68
+icode 0 code {pedestal_units * unit_current_design}
+xcoderes code 0 code_resistor
 
 * Toggle inject every microsecond
 vmask mask 0 0
@@ -32,8 +33,9 @@ tran 1n 5u 0 2n
 meas tran code_v find v(code) at=0.9u
 let code_mv = code_v*1000
 echo "code_voltage_mv = $&code_mv"
-if (abs(code_mv - 11.32) > 2.3)
-  echo "Error: code voltage $&code_mv mV far from 11.3 mV"
+let expected = pedestal_units*code_lsb_design*1000
+if (abs(code_mv - expected) > 0.2*expected)
+  echo "Error: code voltage $&code_mv mV far from $&expected mV"
 end
 
 * Average over two whole inject periods

@@ -1,4 +1,5 @@
 * Code bits and code check
+* The deck includes benches/parts/design.spice for the pedestal.
 
 * bit sources, 1 kOhm each
 vbit0 bit0 0 0
@@ -31,17 +32,17 @@ foreach code_now 0 255 $&code_set
   op
   let volts = v(code) - v(sense)
   set code_volts$&slot = "$&volts"
-  let pedestal_now = 20
+  let pedestal_now = 2 * pedestal_units
   if v(hg) > vdd_level / 2
-    let pedestal_now = 10
+    let pedestal_now = pedestal_units
   end
   set pedestal$&slot = "$&pedestal_now"
   let slot = slot + 1
 end
 
 * compare with (code + pedestal) LSB, the LSB taken from code 255
-* The pedestal is ten high-gain units at either gain and the unit halves at low gain, so it is
-* 10 LSB with hg high and 20 LSB with hg low.
+* The pedestal is the same number of high-gain units at either gain and the unit halves at low gain,
+* so it counts twice as many LSB with hg low.
 let lsb = $code_volts1 / (255 + $pedestal1)
 let error_zero = abs($code_volts0 / lsb - $pedestal0)
 let error_set = abs($code_volts2 / lsb - (code_set + $pedestal2))

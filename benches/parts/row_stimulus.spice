@@ -5,6 +5,7 @@
 .include cells/pixel.spice
 .include cells/edge.spice
 .include benches/parts/charge_amp.spice
+.include benches/parts/design.spice
 
 * edge supply, reference current and gain select
 * A corner may set high_gain to 0 for a low-gain run, since its parameters follow the deck.
