@@ -1,6 +1,6 @@
 * Edge code resistor
 
 .subckt code_resistor code sense
-* one degeneration unit segment, so the ratio tracks
-xr code sense sense sky130_fd_pr__res_high_po_0p69 l=3.68
+* the degeneration's unit segment, 0.175 um shorter so that 275 unit currents give 300 mV at tt
+xr code sense sense sky130_fd_pr__res_high_po_0p69 l=3.505
 .ends code_resistor

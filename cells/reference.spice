@@ -36,16 +36,17 @@ xmaster2 master vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 p
 xmaster3 master vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
 xmaster_cascode vbped vbc master vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
 
-* Pedestal source, ten unit cells
-xpedestal0 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-xpedestal1 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-xpedestal2 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-xpedestal3 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-xpedestal4 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-xpedestal5 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-xpedestal6 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-xpedestal7 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-xpedestal8 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-xpedestal9 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-xpedestal_cascode ped vbc pedestal vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 m=10 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
+* Pedestal source, twenty unit cells
+* The pedestal's own mismatch is common to the row, so each instance carries two cells.
+xpedestal0 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit sources
+xpedestal1 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit sources
+xpedestal2 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit sources
+xpedestal3 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit sources
+xpedestal4 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit sources
+xpedestal5 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit sources
+xpedestal6 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit sources
+xpedestal7 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit sources
+xpedestal8 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit sources
+xpedestal9 pedestal vbped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit sources
+xpedestal_cascode ped vbc pedestal vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 m=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
 .ends reference

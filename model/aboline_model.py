@@ -138,7 +138,7 @@ def worst_error(charges, reference_index=0):
 
 def nominal(**changes):
     typical = Parameters(
-        unit_current=0.5e-6, pedestal_current=5e-6, code_resistance=2260.0,
+        unit_current=0.5e-6, pedestal_current=10e-6, code_resistance=2182.0,
         follow_gain=1.0, offset=0.0, ground_leak=0.0, supply_gain=0.0,
         degeneration_resistance=13 * 2260.0, amplifier_current=2.5e-6,
         load_ratio=22 / 13, injection_capacitance=10e-15, front_end_loss=0.01)

@@ -248,7 +248,7 @@ def parameters_from(dac, pixel, noise, supply):
 
 def check_parameters(parameters):
     limits = {
-        "unit_current": (0.2e-6, 1e-6), "pedestal_current": (2e-6, 10e-6), "code_resistance": (1e3, 5e3),
+        "unit_current": (0.2e-6, 1e-6), "pedestal_current": (5e-6, 20e-6), "code_resistance": (1e3, 5e3),
         "follow_gain": (0.9, 1.1), "ground_leak": (-0.5, 1.5), "degeneration_resistance": (15e3, 50e3),
         "amplifier_current": (0.0, 10e-6), "amplifier_supply_gain": (0.0, 20.0), "load_ratio": (1.2, 2.2), "injection_capacitance": (5e-15, 15e-15),
         "front_end_loss": (0.0, 0.1)}

@@ -34,12 +34,12 @@ def test_charge_at_full_scale_and_zero():
     print("charge at codes 255 and 0 for typical parameters")
     parameters = model.nominal()
     gain = 10e-15 * 0.99 * 22 / 13
-    assert model.code_voltage(parameters, 255) == pytest.approx(2260 * 132.5e-6, rel=1e-12)
+    assert model.code_voltage(parameters, 255) == pytest.approx(2182 * 137.5e-6, rel=1e-12)
     full = model.far_full_scale_charge(parameters)
     zero = model.row_charges(parameters, 0)[0][-1]
-    assert full == pytest.approx(gain * 0.29945, rel=1e-4)
-    assert full * 1e15 == pytest.approx(5.0172, abs=2e-3)
-    assert zero * 1e15 == pytest.approx(0.18934, abs=2e-4)
+    assert full == pytest.approx(gain * 0.300025, rel=1e-4)
+    assert full * 1e15 == pytest.approx(5.0266, abs=2e-3)
+    assert zero * 1e15 == pytest.approx(0.36557, abs=2e-4)
 
 
 def test_ground_leak_lowers_far_charge():
@@ -139,8 +139,8 @@ def test_read_figures_error_line_fails():
 
 def test_parameters_from_runs():
     print("parameters from block figures")
-    dac = {"unit_current_hg_ua": 0.5, "pedestal_current_ua": 5.0, "code_voltage_0_mv": 11.3,
-           "code_voltage_255_mv": 299.45, "dac_full_code_v": 0.3, "dac_raised_code_v": 0.3003}
+    dac = {"unit_current_hg_ua": 0.5, "pedestal_current_ua": 10.0, "code_voltage_0_mv": 21.8,
+           "code_voltage_255_mv": 299.8, "dac_full_code_v": 0.3, "dac_raised_code_v": 0.3003}
     pixel = {"pixel_full_code_v": 0.3, "pixel_full_deg_v": 0.3, "pixel_full_supply_a": 13.2e-6,
              "pixel_zero_code_v": 0.01, "pixel_zero_deg_v": 0.01, "pixel_zero_supply_a": 3.2e-6 + 0.01 / 29e3,
              "pixel_follow_deg_v": 0.31, "pixel_raised_deg_v": 0.2996, "pixel_lowered_deg_v": 0.3001,
@@ -150,7 +150,7 @@ def test_parameters_from_runs():
     amplifier = 13.2e-6 - 0.3 / resistance
     pixel["pixel_lowered_supply_a"] = 0.3001 / resistance + 0.9 * amplifier
     parameters = model_bench.parameters_from(dac, pixel, {"inj_noise_uvrms": 240}, 1.8)
-    assert parameters.code_resistance == pytest.approx(0.28815 / 127.5e-6, rel=1e-9)
+    assert parameters.code_resistance == pytest.approx(0.278 / 127.5e-6, rel=1e-9)
     assert parameters.code_supply_gain == pytest.approx(0.02, rel=1e-6)
     assert parameters.ground_leak == pytest.approx(0.01, rel=1e-6)
     assert parameters.supply_gain == pytest.approx(-0.0025, rel=1e-6)
@@ -192,9 +192,9 @@ def test_amplifier_supply_gain_far_drop():
 def test_step_charge_typical():
     print("charge of one code step at the far pixel")
     parameters = model.nominal()
-    expected = 10e-15 * 0.99 * 22 / 13 * 2260 * 0.5e-6
+    expected = 10e-15 * 0.99 * 22 / 13 * 2182 * 0.5e-6
     assert model.step_charge(parameters) == pytest.approx(expected, rel=1e-9)
-    assert model.step_charge(parameters) * 1e18 == pytest.approx(18.93, abs=0.01)
+    assert model.step_charge(parameters) * 1e18 == pytest.approx(18.28, abs=0.01)
     leaky = model.nominal(ground_leak=0.1)
     assert model.step_charge(leaky) < model.step_charge(leaky, position=1)
 

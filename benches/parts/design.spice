@@ -2,8 +2,8 @@
 
 * Code line at high gain: (code + pedestal) unit currents into one code resistor
 .param unit_current_design = 0.5u
-.param pedestal_units = 10
-.param code_resistance_design = 2.264k
+.param pedestal_units = 20
+.param code_resistance_design = 2.182k
 .param code_lsb_design = {unit_current_design * code_resistance_design}
 .param code_steps = {255 + pedestal_units}
 
