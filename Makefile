@@ -6,14 +6,14 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/aboline.toml
 CORNER ?= tt
 CROSSINGS := crossings/crossings.toml
-CROSSING_BENCHES := dac unary decoder pixel loop headroom mask power noise row
+CROSSING_BENCHES := dac unary decoder pixel offset loop headroom mask power noise row
 
 GENERATED := cells/code_decoder.spice cells/dac_array.spice \
 	benches/parts/row_netlist.spice benches/parts/row_uncompensated_netlist.spice \
 	benches/parts/row_inl_netlist.spice benches/parts/code_sequence.spice
 
 .PHONY: setup netlists decoder dac-array row-netlists code-sequence check-generated test row logic-test flow datasheet-plots signoff \
-	layout layout-picture crossings lowgain-inl clean
+	layout layout-picture crossings lowgain-inl silicon clean
 
 # Python tools for scripts and tests
 $(VENV)/.done: requirements.txt
@@ -88,6 +88,15 @@ LOWGAIN := lowgain/lowgain.toml
 lowgain-inl: netlists layout
 	signoff sim $(LOWGAIN) inl --corner lowgain_fast_hot -j 2 --out build/lowgain >build/lowgain_inl.log 2>&1; \
 		status=$$?; cat build/lowgain_inl.log; exit $$status
+
+# Row, loop and noise with the MIM overcount taken out of the pixel's extraction, outside CI
+SILICON := silicon/silicon.toml
+
+silicon: netlists layout
+	signoff extract $(CONFIG) pixel --out build/silicon/extract --to build/silicon/extracted
+	$(PYTHON) scripts/mim_overcount.py build/silicon/extracted/pixel.spice build/silicon
+	signoff sim -j 2 $(SILICON) row loop noise --out build/silicon/runs >build/silicon/runs.log 2>&1; \
+		status=$$?; cat build/silicon/runs.log; exit $$status
 
 # Short benches at the crossings of the ranges, outside CI
 crossings: netlists layout

@@ -105,6 +105,7 @@ if jump_error_lsb > 1
   echo "Error: code voltage after the jump is $&jump_error_lsb LSB from code 255"
 end
 let jump_charge_lsb = abs(jump_end - jump_start) / $charge_lsb
+let jump_step_charge_lsb = jump_charge_lsb / 255
 let jump_near_charge_lsb = abs(jump_near_end - jump_near_start) / $charge_lsb
 
 echo "charge_lsb_fc = $charge_lsb"
@@ -112,6 +113,7 @@ echo "sequence_clocks = $clocks"
 echo "sequence_charge_lsb = $sequence_charge"
 echo "step_charge_lsb = $step_charge"
 echo "jump_charge_lsb = $&jump_charge_lsb"
+echo "jump_step_charge_lsb = $&jump_step_charge_lsb"
 echo "jump_near_charge_lsb = $&jump_near_charge_lsb"
 .endc
 .end

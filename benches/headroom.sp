@@ -1,5 +1,6 @@
 Pixel headroom at the far and near ends of the row
 .include benches/parts/charge_amp.spice
+.include cells/code_resistor.spice
 .include benches/parts/design.spice
 
 * Supply the far pixel through the row drop at code 255

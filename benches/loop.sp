@@ -1,5 +1,6 @@
 Pixel loop stability at the near and far ends of the row
 .include benches/parts/charge_amp.spice
+.include cells/code_resistor.spice
 .include benches/parts/design.spice
 
 * Supply the pixel through the row drop, set for each case below

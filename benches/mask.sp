@@ -1,6 +1,7 @@
 Masked pixel charge beside an enabled pixel
 .include cells/pixel.spice
 .include benches/parts/charge_amp.spice
+.include cells/code_resistor.spice
 .include benches/parts/design.spice
 
 vsupply vdd 0 {vdd}

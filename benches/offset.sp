@@ -1,6 +1,7 @@
 Pixel amplifier offset against the pedestal
 .include cells/pixel.spice
 .include benches/parts/charge_amp.spice
+.include cells/code_resistor.spice
 .include benches/parts/design.spice
 
 * Supply the pixel at the near end

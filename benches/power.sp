@@ -1,6 +1,7 @@
 Pixel power at code 0
 .include cells/pixel.spice
 .include benches/parts/charge_amp.spice
+.include cells/code_resistor.spice
 .include benches/parts/design.spice
 
 * Supply the pixel alone through its own source

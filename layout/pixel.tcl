@@ -22,13 +22,8 @@ set spine_pitch 0.7
 set head 2.16
 set margin 0.45
 
-# Paint on the 5 nm grid
-proc um {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-  box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-  paint $layer
-}
+# Paint on the 5 nm grid, and draw MIM capacitors
+source [file join [file dirname [info script]] shapes.tcl]
 
 # Draw vias with their metal pads
 proc via1 {x y} {
@@ -180,14 +175,6 @@ proc draw_res {x0 y0 order strings w l} {
     }
   }
   return $pins
-}
-
-# Draw a MIM capacitor, bottom plate on metal3 and top plate on metal4
-proc draw_mim {x y w l} {
-  rect metal3 $x $y [expr {$x + $w + 0.4}] [expr {$y + $l + 0.4}]
-  rect mimcap [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 0.2 + $w}] [expr {$y + 0.2 + $l}]
-  rect mimcapcontact [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + $w}] [expr {$y + $l}]
-  rect metal4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $w + 0.005}] [expr {$y + $l + 0.005}]
 }
 
 # Place a row of items and its metal2 tracks
