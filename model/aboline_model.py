@@ -1,8 +1,10 @@
 # Aboline charge model
 
+import math
 from dataclasses import dataclass, replace
 
 import numpy as np
+from scipy.stats import norm
 
 CODES = np.arange(256)
 PIXELS = 64
@@ -52,12 +54,17 @@ def code_voltage(parameters, code, supply=None):
 
 
 # Pixel
-def degeneration_voltage(parameters, code_volts, ground_rise=0.0, supply_drop=0.0, supply=None, offset=0.0):
+def loop_voltage(parameters, code_volts, ground_rise=0.0, supply_drop=0.0, supply=None, offset=0.0):
     supply = parameters.supply_nominal if supply is None else supply
     local_supply = supply - np.asarray(supply_drop)
     return (parameters.follow_gain * code_volts + parameters.offset + offset
             - parameters.ground_leak * np.asarray(ground_rise)
             + parameters.supply_gain * (local_supply - parameters.supply_nominal))
+
+
+def degeneration_voltage(parameters, code_volts, ground_rise=0.0, supply_drop=0.0, supply=None, offset=0.0):
+    # The pass device conducts one way only, so a pixel whose offset outweighs its code voltage sits at zero
+    return np.maximum(loop_voltage(parameters, code_volts, ground_rise, supply_drop, supply, offset), 0.0)
 
 
 def pixel_current(parameters, degeneration_volts, supply_drop=0.0):
@@ -122,6 +129,25 @@ def supply_sweep(parameters, supplies, code=255, position=PIXELS):
 
 def random_offsets(parameters, seed=1):
     return np.random.default_rng(seed).normal(0.0, parameters.offset_sigma, PIXELS)
+
+
+# Pixels cut off at code 0
+def cutoff_shares(parameters, supply=None):
+    sigma = parameters.offset_sigma
+    if not (isinstance(sigma, (int, float)) and math.isfinite(sigma) and sigma > 0):
+        raise ValueError(f"offset_sigma must be a positive number of volts, not {sigma!r}")
+    _, drop = row_charges(parameters, 0, supply)
+    margin = loop_voltage(parameters, code_voltage(parameters, 0, supply), drop, drop, supply)
+    return norm.cdf(-margin / sigma)
+
+
+def cutoff_pixel_share(parameters, supply=None):
+    return float(np.mean(cutoff_shares(parameters, supply)))
+
+
+def cutoff_row_share(parameters, supply=None):
+    # Sum logarithms, since a share near 1e-17 is lost beside 1 in a plain product
+    return float(-np.expm1(np.sum(np.log1p(-cutoff_shares(parameters, supply)))))
 
 
 def charge_noise(parameters):

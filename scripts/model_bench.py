@@ -20,6 +20,8 @@ from model import aboline_model as model  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
+MISMATCH_SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)$", re.IGNORECASE)
+SEED = re.compile(r"^\.option\s+seed\s*=\s*\S+$", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -67,14 +69,39 @@ def bench_body(path):
     return absolute_includes("\n".join(lines))
 
 
-def write_deck(folder, name, title, body):
+def write_deck(folder, name, title, body, header_text=None):
     # The sign-off's netlist comes first, so its cells (a drawn pixel among them) win over the copies that
     # the bench parts include, which ngspice ignores with a warning.
-    header = os.environ["SIGNOFF_HEADER"]
+    header = f".include {os.environ['SIGNOFF_HEADER']}" if header_text is None else header_text.rstrip()
     netlist = os.environ["SIGNOFF_NETLIST"]
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    deck.write_text(f"* {title}\n{header}\n.include {netlist}\n{body}\n.end\n")
     return deck
+
+
+# Mismatch in the header
+def header_line(lines, pattern, what):
+    found = [index for index, line in enumerate(lines) if pattern.match(line.strip())]
+    if len(found) != 1:
+        raise BenchError(f"the sign-off header sets {what} {len(found)} times, where the bench expects once")
+    return found[0]
+
+
+def check_nominal_header(text):
+    lines = text.splitlines()
+    switch = MISMATCH_SWITCH.match(lines[header_line(lines, MISMATCH_SWITCH, "MC_MM_SWITCH")].strip())
+    if switch.group(1) != "0":
+        raise BenchError(f"the sign-off header sets MC_MM_SWITCH={switch.group(1)}, "
+                         "so the model's block runs would draw mismatch")
+
+
+def mismatch_header(text, seed):
+    # ngspice keeps the first seed that it reads and warns of the rest, so the seed is replaced, not added
+    check_nominal_header(text)
+    lines = text.splitlines()
+    lines[header_line(lines, MISMATCH_SWITCH, "MC_MM_SWITCH")] = ".param MC_MM_SWITCH=1"
+    lines[header_line(lines, SEED, "the seed")] = f".option seed={seed}"
+    return "\n".join(lines) + "\n"
 
 
 def write_spiceinit(folder):
@@ -116,6 +143,9 @@ PIXEL_NAMES = ["pixel_full_code_v", "pixel_full_deg_v", "pixel_full_supply_a", "
                "pixel_lowered_deg_v", "pixel_lowered_supply_a", "pixel_ground_step_v", "pixel_charge_fc", "pixel_inj_step_v",
                "pixel_q_step_v"]
 NOISE_NAMES = ["inj_noise_uvrms", "code_voltage_mv"]
+OFFSET_DECKS = 10
+OFFSET_PIXELS = 10
+OFFSET_SEED = 101
 ROW_NAMES = ["code_voltage_mv", "near_fs_charge_fc", "far_fs_charge_fc", "far_ground_rise_mv",
              "far_supply_drop_mv", "row_near_inj_step_v", "row_far_inj_step_v", "row_near_q_step_v",
              "row_far_q_step_v"]
@@ -191,6 +221,68 @@ def run_pixel(folder, dac):
     return simulate(folder, deck, PIXEL_NAMES)
 
 
+def offset_names(count):
+    pixels = range(1, count + 1)
+    return (["pedestal_v"] + [f"zero_deg_{pixel}_v" for pixel in pixels]
+            + [f"offset_{pixel}_v" for pixel in pixels])
+
+
+def offset_body(dac, count):
+    pixels = range(1, count + 1)
+    lines = [f".param unit_current = {dac['unit_current_hg_ua'] * 1e-6:.6e}",
+             f".param pedestal_current = {dac['pedestal_current_ua'] * 1e-6:.6e}",
+             f".include {ROOT / 'benches/parts/model_offset.spice'}"]
+    lines += [f"xpixel{pixel} vdd 0 0 code 0 vbamp low low q pixel" for pixel in pixels]
+
+    lines += ["", ".control", "* read the pedestal and each degeneration voltage at code 0", "op",
+              "let pedestal_v = v(code)", "echo \"pedestal_v = $&pedestal_v\""]
+    for pixel in pixels:
+        lines += [f"let zero_deg_{pixel}_v = v(xpixel{pixel}.src)",
+                  f"echo \"zero_deg_{pixel}_v = $&zero_deg_{pixel}_v\""]
+
+    lines += ["* read each offset at code 32, where every pixel conducts", "alter icode dc = $&offset_current", "op"]
+    for pixel in pixels:
+        lines += [f"let offset_{pixel}_v = v(xpixel{pixel}.src) - v(code)",
+                  f"echo \"offset_{pixel}_v = $&offset_{pixel}_v\""]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def deck_offsets(figures, count):
+    pixels = range(1, count + 1)
+    offsets = np.array([figures[f"offset_{pixel}_v"] for pixel in pixels])
+    zero_degeneration = np.array([figures[f"zero_deg_{pixel}_v"] for pixel in pixels])
+
+    # Nominal pixels agree to a few pV, while the kit's mismatch spreads them by millivolts
+    if count < 2 or np.ptp(offsets) < 1e-6:
+        raise BenchError(f"the {count} offset pixels of a deck read alike, so the deck drew no mismatch")
+    return offsets, zero_degeneration
+
+
+def run_offsets(folder, dac):
+    # Ten decks of ten pixels cost less than seven of fifteen, because ngspice's expansion grows faster than
+    # the kit-device count, and each deck stays at 952 kit devices.
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    start = child_cpu_seconds()
+    offsets, zero_degeneration = [], []
+    for seed in range(OFFSET_SEED, OFFSET_SEED + OFFSET_DECKS):
+        deck = write_deck(folder, f"offset_{seed}", f"Model: offsets of {OFFSET_PIXELS} pixels, seed {seed}",
+                          offset_body(dac, OFFSET_PIXELS), mismatch_header(header, seed))
+        figures = simulate(folder, deck, offset_names(OFFSET_PIXELS))
+        deck_values = deck_offsets(figures, OFFSET_PIXELS)
+        offsets.append(deck_values[0])
+        zero_degeneration.append(deck_values[1])
+    print(f"model: {OFFSET_DECKS} offset decks took {child_cpu_seconds() - start:.0f} s of CPU", flush=True)
+    return np.concatenate(offsets), np.concatenate(zero_degeneration)
+
+
+def offset_sigma_from(offsets):
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise BenchError(f"offset sigma needs two or more finite offsets, not {offsets!r}")
+    return float(np.std(offsets, ddof=1))
+
+
 def run_noise(folder):
     deck = write_deck(folder, "noise", "Model: injection-node noise", bench_body("benches/noise.sp"))
     return simulate(folder, deck, NOISE_NAMES)
@@ -211,7 +303,7 @@ def run_row(folder):
 
 
 # Parameters from the runs
-def parameters_from(dac, pixel, noise, supply):
+def parameters_from(dac, pixel, noise, supply, offsets):
     unit_current = dac["unit_current_hg_ua"] * 1e-6
     pedestal_current = dac["pedestal_current_ua"] * 1e-6
     code_span = (dac["code_voltage_255_mv"] - dac["code_voltage_0_mv"]) * 1e-3
@@ -243,7 +335,8 @@ def parameters_from(dac, pixel, noise, supply):
         degeneration_resistance=degeneration_resistance, amplifier_current=amplifier_current,
         amplifier_supply_gain=amplifier_supply_gain,
         load_ratio=load_ratio, injection_capacitance=injection_capacitance, front_end_loss=front_end_loss,
-        supply_nominal=supply, injection_noise=noise["inj_noise_uvrms"] * 1e-6)
+        supply_nominal=supply, offset_sigma=offset_sigma_from(offsets),
+        injection_noise=noise["inj_noise_uvrms"] * 1e-6)
 
 
 def check_parameters(parameters):
@@ -251,7 +344,7 @@ def check_parameters(parameters):
         "unit_current": (0.2e-6, 1e-6), "pedestal_current": (5e-6, 20e-6), "code_resistance": (1e3, 5e3),
         "follow_gain": (0.9, 1.1), "ground_leak": (-0.5, 1.5), "degeneration_resistance": (15e3, 50e3),
         "amplifier_current": (0.0, 10e-6), "amplifier_supply_gain": (0.0, 20.0), "load_ratio": (1.2, 2.2), "injection_capacitance": (5e-15, 15e-15),
-        "front_end_loss": (0.0, 0.1)}
+        "front_end_loss": (0.0, 0.1), "offset_sigma": (0.5e-3, 10e-3)}
     for name, (low, high) in limits.items():
         value = getattr(parameters, name)
         if not low <= value <= high:
@@ -295,17 +388,19 @@ def main():
             raise BenchError(f"{name} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
+    check_nominal_header(Path(os.environ["SIGNOFF_HEADER"]).read_text())
     write_spiceinit(folder)
     print(f"model: corner {os.environ['SIGNOFF_CORNER']}, folder {folder}", flush=True)
 
     # Run the blocks and the row
     dac = run_dac(folder)
     pixel = run_pixel(folder, dac)
+    offsets, zero_degeneration = run_offsets(folder, dac)
     noise = run_noise(folder)
     row = run_row(folder)
 
     # Predict the row
-    parameters = parameters_from(dac, pixel, noise, supply)
+    parameters = parameters_from(dac, pixel, noise, supply, offsets)
     check_parameters(parameters)
     charges, drop = model.row_charges(parameters, 255)
     model_far = charges[-1] * 1e15
@@ -363,6 +458,13 @@ def main():
         "charge_gain_fc_per_v": 1e15 * model.charge_gain(parameters),
         "pixel_charge_per_step_ff": pixel_per_step,
         "row_charge_per_step_ff": row_per_step,
+        "offset_sigma_mv": 1e3 * parameters.offset_sigma,
+        "offset_sigma_pixels": offsets.size,
+        "offset_mean_mv": 1e3 * float(np.mean(offsets)),
+        "least_zero_code_deg_mv": 1e3 * float(np.min(zero_degeneration)),
+        "pedestal_over_offset_sigma": model.code_voltage(parameters, 0) / parameters.offset_sigma,
+        "cutoff_pixel_share": model.cutoff_pixel_share(parameters),
+        "cutoff_row_share": model.cutoff_row_share(parameters),
         "inj_noise_uvrms": noise["inj_noise_uvrms"],
         "charge_noise_e": model.charge_noise(parameters) / 1.602e-19,
     }

@@ -149,7 +149,8 @@ def test_parameters_from_runs():
     resistance = 0.29 / (10e-6 - 0.01 / 29e3)
     amplifier = 13.2e-6 - 0.3 / resistance
     pixel["pixel_lowered_supply_a"] = 0.3001 / resistance + 0.9 * amplifier
-    parameters = model_bench.parameters_from(dac, pixel, {"inj_noise_uvrms": 240}, 1.8)
+    offsets = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-3
+    parameters = model_bench.parameters_from(dac, pixel, {"inj_noise_uvrms": 240}, 1.8, offsets)
     assert parameters.code_resistance == pytest.approx(0.278 / 127.5e-6, rel=1e-9)
     assert parameters.code_supply_gain == pytest.approx(0.02, rel=1e-6)
     assert parameters.ground_leak == pytest.approx(0.01, rel=1e-6)
@@ -159,6 +160,7 @@ def test_parameters_from_runs():
     assert parameters.load_ratio == pytest.approx(0.505 / 0.3, rel=1e-9)
     assert parameters.amplifier_current == pytest.approx(amplifier, rel=1e-9)
     assert parameters.amplifier_supply_gain == pytest.approx(0.1 / 0.04, rel=1e-6)
+    assert parameters.offset_sigma == pytest.approx(1.2909944e-3, rel=1e-6)
     model_bench.check_parameters(parameters)
 
 
@@ -266,7 +268,13 @@ def test_supply_sweep_garbled_fails(tmp_path, case):
 def test_parameters_outside_range_fail():
     print("a parameter twice its expected size")
     with pytest.raises(model_bench.BenchError, match="load_ratio"):
-        model_bench.check_parameters(model.nominal(load_ratio=2 * 22 / 13))
+        model_bench.check_parameters(model.nominal(load_ratio=2 * 22 / 13, offset_sigma=2.6e-3))
+
+
+def test_parameters_without_offset_sigma_fail():
+    print("offset sigma never set")
+    with pytest.raises(model_bench.BenchError, match="offset_sigma"):
+        model_bench.check_parameters(model.nominal())
 
 
 def test_bench_without_signoff_fails(monkeypatch):
@@ -291,3 +299,167 @@ def test_simulate_failures(tmp_path, monkeypatch, script, message):
     deck.write_text("* case\n.end\n")
     with pytest.raises(model_bench.BenchError, match=message):
         model_bench.simulate(tmp_path, deck, ["far_fs_charge_fc"])
+
+
+# Dead zone and cut-off pixels
+CODE_LSB = 2182 * 0.5e-6
+
+
+def test_dead_zone_flat_then_line():
+    print("pixel 10 offset by -27.5 mV, cut off up to code 5")
+    parameters = model.nominal()
+    offsets = np.zeros(64)
+    offsets[9] = -27.5e-3
+    charges = model.code_map(parameters, offsets=offsets)
+    gain = model.charge_gain(parameters)
+
+    # Pedestal of 21.82 mV, so the pixel conducts once 1.091 mV a code makes up the other 5.68 mV
+    assert np.all(charges[9, :6] == 0.0)
+    line = gain * (21.82e-3 + CODE_LSB * np.arange(6, 256) - 27.5e-3)
+    assert charges[9, 6:] == pytest.approx(line, rel=1e-9)
+    assert charges[9, 6] == pytest.approx(gain * 0.866e-3, rel=1e-9)
+
+    plain = model.code_map(parameters)
+    others = np.arange(64) != 9
+    assert charges[others] == pytest.approx(plain[others], rel=1e-12)
+
+
+def test_dead_zone_current():
+    print("cut-off pixel draws only its amplifier current")
+    parameters = model.nominal()
+    volts = model.degeneration_voltage(parameters, 21.82e-3, offset=np.array([-30e-3, -10e-3]))
+    assert volts[0] == 0.0
+    assert volts[1] == pytest.approx(11.82e-3, rel=1e-9)
+    currents = model.pixel_current(parameters, volts)
+    assert currents[0] == pytest.approx(parameters.amplifier_current, rel=1e-12)
+
+
+def test_code_map_random_offsets_flat_start():
+    print("code map with random offsets and one pixel far below")
+    parameters = model.nominal(offset_sigma=2.6e-3)
+    offsets = model.random_offsets(parameters, seed=3)
+    offsets[40] = -30e-3
+    charges = model.code_map(parameters, offsets=offsets)
+
+    # Conducts from code 8, since 21.82 mV + 8 x 1.091 mV first clears 30 mV
+    assert np.all(charges[40, :8] == 0.0)
+    assert np.all(np.diff(charges[40, 7:]) > 0)
+    others = np.arange(64) != 40
+    assert np.all(charges[others, 0] > 0)
+    assert np.all(np.diff(charges[others], axis=1) > 0)
+
+
+@pytest.mark.parametrize("margin_sigmas, pixel_share, row_share", [
+    (4.5, 3.3976731e-6, 2.1742781e-4),
+    (3.0, 1.3498980e-3, 8.2820279e-2),
+])
+def test_cutoff_share(margin_sigmas, pixel_share, row_share):
+    print(f"pedestal of 21.82 mV at {margin_sigmas} sigma")
+    parameters = model.nominal(offset_sigma=21.82e-3 / margin_sigmas)
+    assert model.cutoff_pixel_share(parameters) == pytest.approx(pixel_share, rel=1e-6)
+    assert model.cutoff_row_share(parameters) == pytest.approx(row_share, rel=1e-6)
+
+
+def test_cutoff_share_follows_offset_sign():
+    print("a negative systematic offset eats the pedestal")
+    sigma = 2.6e-3
+    assert model.cutoff_pixel_share(model.nominal(offset_sigma=sigma, offset=-21.82e-3)) == pytest.approx(0.5)
+    low = model.cutoff_pixel_share(model.nominal(offset_sigma=sigma, offset=-5e-3))
+    high = model.cutoff_pixel_share(model.nominal(offset_sigma=sigma, offset=5e-3))
+    assert high < model.cutoff_pixel_share(model.nominal(offset_sigma=sigma)) < low
+
+
+@pytest.mark.parametrize("sigma", [0.0, -2.6e-3, float("nan"), float("inf"), "2.6m", None])
+def test_cutoff_share_bad_sigma_fails(sigma):
+    print(f"offset sigma of {sigma!r}")
+    with pytest.raises(ValueError, match="offset_sigma"):
+        model.cutoff_row_share(model.nominal(offset_sigma=sigma))
+
+
+# Offset decks
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /kit/models_fet.spice
+.option seed=1 
+.temp 27
+.param vdd=1.8
+"""
+
+
+def test_mismatch_header():
+    print("header with the kit's mismatch on and seed 104")
+    lines = model_bench.mismatch_header(HEADER, 104).splitlines()
+    assert ".param MC_MM_SWITCH=1" in lines
+    assert [line for line in lines if "seed" in line] == [".option seed=104"]
+    assert ".param MC_PR_SWITCH=0" in lines and ".param vdd=1.8" in lines
+    assert len(lines) == len(HEADER.splitlines())
+    model_bench.check_nominal_header(HEADER)
+
+
+@pytest.mark.parametrize("case, header, message", [
+    ("switch on", HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), "draw mismatch"),
+    ("no switch", HEADER.replace(".param MC_MM_SWITCH=0\n", ""), "MC_MM_SWITCH 0 times"),
+    ("two seeds", HEADER + ".option seed=7\n", "seed 2 times"),
+    ("no seed", HEADER.replace(".option seed=1 \n", ""), "seed 0 times"),
+])
+def test_mismatch_header_garbled_fails(case, header, message):
+    print(f"header with {case}")
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.mismatch_header(header, 104)
+
+
+def test_offset_deck_body():
+    print("offset deck of three pixels")
+    dac = {"unit_current_hg_ua": 0.5, "pedestal_current_ua": 10.0}
+    body = model_bench.offset_body(dac, 3)
+    instances = [line for line in body.splitlines() if line.startswith("xpixel")]
+    assert instances == [f"xpixel{pixel} vdd 0 0 code 0 vbamp low low q pixel" for pixel in (1, 2, 3)]
+    assert ".param pedestal_current = 1.000000e-05" in body
+    assert body.index("alter icode dc = $&offset_current") < body.index("let offset_1_v")
+    echoed = [line.split('"')[1].split(" = ")[0] for line in body.splitlines() if line.startswith("echo")]
+    assert echoed == model_bench.offset_names(3)
+
+
+def offset_log(offsets):
+    lines = ["pedestal_v = 0.0216"]
+    lines += [f"zero_deg_{pixel}_v = {0.0216 + value}" for pixel, value in enumerate(offsets, start=1)]
+    lines += [f"offset_{pixel}_v = {value}" for pixel, value in enumerate(offsets, start=1)]
+    return "\n".join(lines) + "\n"
+
+
+def test_deck_offsets():
+    print("offsets and zero-code degeneration of four pixels")
+    figures = model_bench.read_figures(offset_log([1e-3, -2e-3, 3e-3, 0.5e-3]), model_bench.offset_names(4))
+    offsets, zero = model_bench.deck_offsets(figures, 4)
+    assert offsets == pytest.approx([1e-3, -2e-3, 3e-3, 0.5e-3])
+    assert zero == pytest.approx([22.6e-3, 19.6e-3, 24.6e-3, 22.1e-3])
+
+
+def test_deck_offsets_alike_fail():
+    print("four pixels that read alike, a deck without mismatch")
+    figures = model_bench.read_figures(offset_log([-3.0e-5] * 3 + [-3.0e-5 + 1e-12]), model_bench.offset_names(4))
+    with pytest.raises(model_bench.BenchError, match="drew no mismatch"):
+        model_bench.deck_offsets(figures, 4)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled"])
+def test_offset_log_bad_pixel_fails(case):
+    print(f"offset log with pixel 3 {case}")
+    text = offset_log([1e-3, -2e-3, 3e-3, 0.5e-3])
+    text = text.replace("offset_3_v = 0.003\n", "" if case == "missing" else "offset_3_v = $&offset_3_v\n")
+    with pytest.raises(model_bench.BenchError, match="offset_3_v"):
+        model_bench.read_figures(text, model_bench.offset_names(4))
+
+
+def test_offset_sigma():
+    print("sample sigma of 1, 2, 3 and 4 mV")
+    assert model_bench.offset_sigma_from([1e-3, 2e-3, 3e-3, 4e-3]) == pytest.approx(1.2909944e-3, rel=1e-7)
+    assert model_bench.offset_sigma_from([4e-3, -4e-3]) == pytest.approx(5.6568542e-3, rel=1e-7)
+
+
+@pytest.mark.parametrize("offsets", [[], [1e-3], [1e-3, float("nan"), 2e-3], [[1e-3, 2e-3], [3e-3, 4e-3]]])
+def test_offset_sigma_garbled_fails(offsets):
+    print(f"offset sigma of {offsets!r}")
+    with pytest.raises(model_bench.BenchError, match="offset sigma"):
+        model_bench.offset_sigma_from(offsets)
