@@ -656,3 +656,134 @@ code 255 with a pedestal of 20 LSB.
 The worst sample is sample 3 at 0.483 LSB, under the 1 LSB binding limit and 0.017 LSB under the 0.5 LSB
 stretch, so no sample misses either. The run took 3,900 s of CPU (65 CPU minutes, 6.5 a sample) and 33 minutes
 on two cores while other jobs shared the machine.
+
+Offset spread and dead zone in the model
+----------------------------------------
+
+The model carries the amplifier's offset spread and the pass device's dead zone. A pixel's degeneration
+voltage is the loop's line, the code voltage times the follow gain plus the pixel's offset, and it never falls
+below zero, because the pass device conducts one way only. A pixel whose offset lies below minus its code
+voltage therefore gives no charge there and draws only its amplifier current. It conducts from the first code
+whose voltage clears its offset and follows its line from there, so the code map of a pixel with a large
+negative offset starts flat. The share of pixels cut off at code 0 is the normal probability of an offset
+below minus the pixel's zero-code margin, which is the loop's line at code 0 with the pixel's own ground rise
+and supply drop. The share of 64-pixel rows that hold such a pixel is taken over the row's 64 margins.
+
+The spread comes from the model bench's own block runs. Ten decks of ten drawn pixels each share one code
+line and one ``vbamp`` diode, and read every pixel at code 0 and at code 32, where every pixel conducts. The
+offset is the source voltage less the code voltage at code 32, as in the ``offset`` bench, and the sigma is
+the sample sigma over the 100 pixels. The sign-off turns the kit's mismatch on for a sample with
+``.param MC_MM_SWITCH=1`` and ``.option seed=N`` in the header of the run's deck, where the header of a
+nominal run holds ``MC_MM_SWITCH=0`` and seed 1 (read from the run folders of
+``signoff sim signoff/aboline.toml offset --corner tt --samples 2``). Each offset deck is written with a copy
+of the sign-off's header in which those two lines are replaced, with seeds 101 to 110, apart from the sign-off's
+sample seeds. Every other model deck includes the header unchanged, and the bench stops with ``Error:`` when
+that header switches the mismatch on.
+
+Design failures and checks
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first offset deck added ``MC_MM_SWITCH=1`` and ``.option seed=101`` after the header. The switch took
+effect, but ngspice keeps the first seed that it reads and warns of the others, so the deck ran with the
+header's seed 1 and its first pixel repeated sample 1 of the ``offset`` bench exactly (25.281 mV at code 0 in
+both). The bench now replaces the header's seed line and stops when the header holds no seed or more than one.
+
+A deck that draws no mismatch gives pixels that agree to about 1 pV (three nominal pixels read 21.7345302 mV at
+code 0), while the kit spreads them by millivolts. The bench stops when the offsets of one deck span less than
+1 uV. In the runs below, the block runs without mismatch give the same systematic offset (-0.0301 mV at tt)
+and the same row and model charges at tt to six digits as the bench did before the offset decks were added.
+
+An extracted pixel holds 95 kit devices, so a deck of ten pixels with its bias diode and code resistor holds
+952. ngspice's expansion grows faster than the device count, so ten small decks cost less than larger ones.
+Decks run by hand with ngspice at tt took 0.8 s for 1 pixel, 2.0 s for 4, 3.3 s for 8, 4.4 s for 10 and 9.1 s
+for 15 (1,427 kit devices).
+
+Results
+~~~~~~~
+
+The figures are from ``signoff sim signoff/aboline.toml model --corner C``, run one corner at a time. The offset
+bench's sigma is from ``signoff sim signoff/aboline.toml offset --corner C -j 2`` (seeds 1 to 100).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Offset sigma, 100 pixels (``offset_sigma_mv``)
+     - 3.32 mV
+     - 3.27 mV
+     - 3.40 mV
+   * - Offset bench sigma, 100 samples
+     - 2.61 mV
+     - 2.58 mV
+     - 2.65 mV
+   * - Mean drawn offset (``offset_mean_mv``)
+     - -0.53 mV
+     - -0.51 mV
+     - -0.58 mV
+   * - Pedestal over sigma (``pedestal_over_offset_sigma``)
+     - 6.51
+     - 7.24
+     - 5.69
+   * - Share of pixels cut off at code 0 (``cutoff_pixel_share``)
+     - 4.1e-11
+     - 2.4e-13
+     - 9.4e-9
+   * - Share of rows holding one (``cutoff_row_share``)
+     - 2.6e-9
+     - 1.5e-11
+     - 6.0e-7
+   * - Least degeneration at code 0 of the 100 pixels (``least_zero_code_deg_mv``)
+     - 11.7 mV
+     - 13.9 mV
+     - 9.2 mV
+   * - far_fs_error_pct (model_agreement, at most 1%)
+     - 0.015%
+     - 0.016%
+     - 0.017%
+   * - far_ground_rise_error_pct (model_ground_rise, at most 1%)
+     - 0.10%
+     - 0.78%
+     - 0.34%
+   * - far_step_charge_af (far_step_charge_typical, 18.5 to 20.4 aF at tt)
+     - 19.40 aF
+     - 25.48 aF
+     - 14.29 aF
+   * - Offset decks, CPU time
+     - 53 s
+     - 59 s
+     - 41 s
+   * - Whole model bench, CPU time of ngspice
+     - 219 s
+     - 246 s
+     - 193 s
+
+Every row holds. The step charge is judged at tt only, so ``signoff sim`` at the other corners reports it as
+missed, as it did before. The offset decks add under a minute of CPU time at each corner.
+
+Offset sigma against the offset bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's sigma is about 27% above the offset bench's at every corner. Both draw the same extracted pixel
+from the same kit, and the two decks agree pixel for pixel (the first pixel of a deck with seed N reads the
+bench's sample N exactly), so the difference is one of sampling. The runs below were decks written by the model
+bench's own functions and run by hand with ngspice at tt, on the header and netlist of the model bench's tt
+run.
+
+- Over 300 pixels (decks of ten, seeds 101 to 130), the offset is linear in the threshold shifts that the kit
+  draws, within 0.02 mV rms. The eight input fingers (W = 5 um, L = 8 um) enter with a weight of 0.43 each,
+  the load mirror (W = 6 um, L = 12 um) with 2.5 and the folding feed sources (W = 0.5 um, L = 16 um) with
+  0.09. With the kit's own threshold mismatch for these sizes, this gives an offset sigma of 3.14 mV.
+- Single-pixel decks of 100 seeds read 2.61 mV (seeds 1 to 100, the bench's), 2.77 mV (101 to 200), 2.73 mV
+  (20001 to 20100, ``--seed 2``), 3.24 mV (301 to 400), and 3.31 and 3.43 mV on two sets of widely spaced seeds.
+  Seeds 101 to 200 with 20 extra devices drawn ahead of the pixel read 3.15 mV. The 300 pixels of the ten-pixel
+  decks read 3.23 mV.
+- The threshold draws of every transistor have the kit's sigma at every position in a deck, and 60 ``agauss``
+  draws of a plain deck over 400 consecutive seeds show no correlation beyond sampling.
+
+The sample sigma of 100 normal draws has a standard error of about 7%, 0.22 mV here. The bench's 2.61 mV lies
+about two standard errors below the 3.14 mV that the kit's mismatch predicts, and the model's 3.32 mV under one
+above it. No other cause was found. At the model's sigma the pedestal still holds 5.7 sigma at fast_hot, where
+it is least, and the offset over the pedestal is 0.18 against the pedestal_offset row's 0.222.
