@@ -657,6 +657,57 @@ The worst sample is sample 3 at 0.483 LSB, under the 1 LSB binding limit and 0.0
 stretch, so no sample misses either. The run took 3,900 s of CPU (65 CPU minutes, 6.5 a sample) and 33 minutes
 on two cores while other jobs shared the machine.
 
+Pedestal against the offset
+---------------------------
+
+A pixel whose amplifier offset lies below minus the pedestal turns its pass device off at code 0 and gives no
+charge over the lowest codes. The pedestal of ten high-gain units was sized for an offset of 2 mV, but the
+area cut of the amplifier raised the offset. The ``offset`` bench reads one extracted pixel at code 0 and at
+code 32, where every pixel conducts, in 100 mismatch samples a corner, and the project's row pedestal_offset
+holds the offset's sigma over the pedestal voltage at 0.222 or less (the pedestal at 4.5 sigma or more). On
+the ten-unit pedestal it missed (``signoff sim signoff/aboline.toml offset --corner C --samples 100``, and the
+crossings configuration for the last column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pedestal
+     - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow, passives low
+   * - ten units
+     - offset sigma
+     - 2.61 mV
+     - 2.58 mV
+     - 2.65 mV
+     - 2.58 mV
+   * - ten units
+     - pedestal voltage, mean of the samples
+     - 11.3 mV
+     - 12.3 mV
+     - 10.0 mV
+     - 9.3 mV
+   * - ten units
+     - sigma over pedestal
+     - 0.231
+     - 0.207
+     - 0.265
+     - 0.274
+
+The schematic pixel read 3.13 mV at tt over the same samples, and other seeds read up to 3.4 mV on the drawn
+one (see the model's offset spread below), so the pedestal was sized for 3.4 mV. The pedestal is now twenty
+units: each of the reference's ten pedestal sources carries two cells (``m=2``, since the pedestal's own
+mismatch is common to the row) and its cascode twenty. To keep the code voltage at code 255 and the full-scale
+charge where they were, the code resistor is the degeneration's unit shortened from 3.68 um to 3.505 um, 3.6%
+less resistance, which matches 275 unit currents to the old 265. At tt the code voltage at code 255 is
+297.5 mV as before, the LSB 1.082 mV instead of 1.123 mV, the pedestal 21.6 mV and the offset's sigma over the
+pedestal 0.120. The far full-scale charge at tt stays 5.336 fC, and one code step at the far pixel falls from
+20.14 to 19.40 aF. The larger current at code 0 raised the pixel power at code 0 from 6.60 to 7.24 uW and the
+noise at code 16 (now 38.9 mV of code voltage) from 221 to 239 uVrms at tt. The figures after the change at
+every corner are in the datasheet.
+
 Offset spread and dead zone in the model
 ----------------------------------------
 

@@ -2,7 +2,7 @@
 
 Aboline injects a known test charge into the pixel front ends of a photon-counting X-ray chip. One edge DAC
 serves a row of 64 pixels, and each pixel's core steps a 10 fF capacitor into its front end. An 8-bit code sets
-the charge from 0.20 fC at code 0 to about 5.3 fC at code 255 in steps of about 0.02 fC. The far pixel of
+the charge from 0.39 fC at code 0 to about 5.3 fC at code 255 in steps of about 0.019 fC. The far pixel of
 the row gets the same full-scale charge as the near pixel within 0.5%, although the row ground rises about
 40 mV along the row, because each pixel references its current to its own ground (Kelvin compensation). The
 IP is designed at transistor level on SKY130.
@@ -19,32 +19,46 @@ IP is designed at transistor level on SKY130.
  | code_decoder ->  dac_array        |               | pass_stage: NMOS, 29 kOhm from src to ground |
  |  255 unary cells, 0.5 uA each     |               |     | d                 gsense = own ground   |
  | reference: 1 uA in, gain select,  |   inject -----|-> pulser: steer into 50 kOhm load or dummy  |
- |   pedestal of 10 units            |   mask -------|->   inj --||-- q (10 fF) --> front end      |
+ |   pedestal of 20 units            |   mask -------|->   inj --||-- q (10 fF) --> front end      |
  | code_resistor, code -> sense      |               +---------------------------------------------+
  +-----------------------------------+
 ```
 
-The edge DAC drives (code + 10) unit currents into one unit of poly resistor, so the code voltage is
-(code + 10) x 1.13 mV at high gain. The voltage is referred to a sense line that leaves from the resistor's
+The edge DAC drives (code + 20) unit currents into one code resistor, so the code voltage is
+(code + 20) x 1.09 mV at high gain. The voltage is referred to a sense line that leaves from the resistor's
 ground terminal and carries no current. In every pixel a differential difference amplifier (DDA) forces the
 same voltage across a 13-unit degeneration resistor from the pass device's source to the pixel's own ground.
 The inject signal steers that current from a matched dummy into a 22-unit load, and the load's step reaches
-the front end through the 10 fF MIM capacitor. Because the edge resistor, the degeneration and the load are
-drawn from one poly unit, their ratio sets the charge over process and temperature.
+the front end through the 10 fF MIM capacitor. The degeneration and the load are drawn from one poly unit, so
+their ratio sets the pixel's gain from code voltage to load step. The code resistor is the same unit 0.175 um
+shorter, and the code voltage follows its resistance and the reference current, so the full-scale charge
+moves with the poly and capacitor corners (see the results).
 
 ## Transfer function
 
 | Quantity | High gain | Low gain |
 |---|---|---|
 | Unit current | 0.5 uA | 0.25 uA |
-| Code voltage | (code + 10) x 1.13 mV | (code + 20) x 0.565 mV |
-| Charge | (code + 10) x Q_LSB | (code + 20) x Q_LSB / 2 |
-| Q_LSB (design, schematic) | 0.0195 fC | 0.00975 fC |
-| Full-scale charge at code 255 | 5.17 fC (design), 5.34 fC extracted at tt | about half |
+| Code voltage | (code + 20) x 1.09 mV | (code + 40) x 0.545 mV |
+| Charge | (code + 20) x Q_LSB | (code + 40) x Q_LSB / 2 |
+| Q_LSB (design, schematic) | 0.0183 fC | 0.0091 fC |
+| Full-scale charge at code 255 | 5.03 fC (design), 5.34 fC extracted at tt | about half |
 
-The pedestal of ten high-gain units is kept in both gains, so that every pixel stays clear of its amplifier's
-offset at code 0. The extracted core adds 0.57 fF of wiring from `inj` to `q` beside the 10 fF capacitor,
-which raises every charge by about 5.7% over the schematic.
+The pedestal of twenty high-gain units (21.6 mV at tt) is kept in both gains, so that every pixel conducts at
+code 0 whatever its amplifier's offset. The offset has a sigma of about 2.6 mV on the drawn core, and the
+pedestal holds at least 4.5 sigma of it at every corner and at the crossing where it is least (slow devices,
+0 C, poly low), so a 64-pixel row holds a pixel that is cut off at code 0 less than once in 4,600 rows. A
+pixel whose offset is below minus the pedestal would give no charge over the lowest codes.
+
+### Extracted capacitance and the MIM count
+
+Magic's SKY130 extraction counts the metal4 that covers each MIM capacitor's top-plate contact as overlap
+capacitance to the metal3 bottom plate, although the top plate lies between them and shields it. The kit's
+tech file places the MIM layers after every metal in its extraction order, which is why. On the drawn core
+this adds 0.42 fF from `inj` to `q` (of the 0.57 fF extracted there, beside the 10 fF capacitor) and 67.0 fF
+across the 1.57 pF compensation capacitor. Every figure of the sign-off is taken on Magic's extraction as it
+stands, so the extracted charges read about 4% above what silicon can expect. The same benches run on the
+extraction with both counts removed (`make silicon`) are given beside the signed-off figures in the results.
 
 ## Pins
 
@@ -55,7 +69,7 @@ which raises every charge by about 5.7% over the schematic.
 | vdd | supply | local row supply | 1.62 to 1.98 V at the edge, less the row drop (up to 42 mV) |
 | ground | supply | local row ground, which returns the pixel's current | rises up to 42 mV at the far pixel |
 | gsense | input | ground sense, tied to the pixel's own ground where the degeneration current returns | carries no current |
-| code | input | code voltage from the edge | 11 to 298 mV above `sense` at tt, up to 326 mV at slow_cold |
+| code | input | code voltage from the edge | 22 to 298 mV above `sense` at tt, up to 326 mV at slow_cold |
 | sense | input | sense line from the edge | carries no current |
 | vbamp | input | amplifier bias, a gate voltage from the edge reference | set by the edge |
 | inject | input | inject strobe, shared by the row; a rising edge injects | 0 to vdd, about 1 ns edges, through at most 1 kOhm |
@@ -107,8 +121,9 @@ After reset the code is 0 at high gain.
 The load and dummy of every pixel return to the local row supply, whose drop follows the code. A code change
 therefore moves every pixel's supply, and the far pixels' most, and that step reaches `q` through the
 injection capacitor whether the pixel is masked or not. You change the code only through the code register,
-which moves the code one LSB a clock. Each step then puts at most 0.02 LSB into a far front end, where a direct
-jump from code 0 to 255 puts in about 11 LSB at tt.
+which moves the code one LSB a clock. One whole code step puts about 0.04 LSB into a far front end (a direct
+jump from code 0 to 255 puts in about 11 LSB at tt, over its 255 steps), and the row spreads it over several
+clock periods, so the charge in any one 50 ns clock period of a code change is at most 0.02 LSB.
 
 - Load a new code with `load` high for one clock. A new load replaces the target, even while the code moves.
 - Wait until `busy` is low, then 5 us more before the next inject edge. The far pixel settles with a time
@@ -212,7 +227,9 @@ The noise density at `inj` at code 16 with the current parked and steered, from 
 ## Layout
 
 The pixel core (`dda`, `pass_stage` and `pulser` with both capacitors) is drawn as one cell by
-`layout/pixel.tcl`, which `make layout` runs in Magic. It measures 52.15 um by 46.12 um, 2,440 um2. Each
+`layout/pixel.tcl`, which `make layout` runs in Magic. Its drawn layers span 52.15 um by 46.12 um
+(2,405 um2). The sign-off's area is the bounding box of the GDS, 52.90 um by 46.12 um (2,440 um2), because
+the poly resistors' implant, which Magic adds when it writes the GDS, reaches past the drawn layers. Each
 input pair is common-centroid over two rows, the tail mirrors sit side by side, the load and dummy strings are
 interleaved, and every resistor is the same 0.69 um wide poly unit as the edge code resistor. The compensation
 capacitor sits over the amplifier, and the injection capacitor sits at the far end of the steering row, away
