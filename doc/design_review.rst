@@ -169,3 +169,134 @@ Each case below was shown by a simulation of the landed netlists at one corner o
      - low
      - Cases 6 and 8 describe the design as it stands and name tests that exist.
      - This table against the benches
+
+Drawn core
+----------
+
+The drawn and extracted core, with the datasheet, was read again by a reader who had no part in it, with
+simulations of the extracted pixel at one corner at a time, a separate extraction of small MIM plates in Magic
+and the per-code INL records of a clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 17
+     - The amplifier offset outgrew the pedestal. The pedestal of ten units was sized for an offset of 2 mV,
+       while the drawn core reads 2.6 to 3.4 mV of sigma, so the pedestal stood only 2.7 to 3.9 sigma above
+       zero, least at slow devices, 0 C and poly low (9.3 mV). A pixel whose offset lies below minus the
+       pedestal gives no charge over the lowest codes, an INL error of more than 1 LSB that ten INL samples
+       cannot see, and the model's offset spread was never set.
+     - high
+     - The pedestal is twenty units and the code resistor 3.6% shorter, so the code voltage at code 255 and
+       the full-scale charge stay where they were. The model takes its offset spread from 100 mismatched
+       pixels of its own and holds a pixel at zero current where its offset outweighs the code voltage.
+     - The project's row pedestal_offset (``offset`` bench, 100 samples at every corner, offset sigma over the
+       pedestal at most 0.222); ``make crossings`` runs it at the crossings; the model bench prints the offset
+       sigma and the shares of pixels and rows cut off at code 0; model tests of the dead zone
+   * - 20
+     - Magic counts the metal4 over each MIM top-plate contact as overlap to the metal3 bottom plate, although
+       the top plate shields it, because the kit's tech file places the MIM layers after every metal. It adds
+       0.42 fF from ``inj`` to ``q`` and 67.0 fF across the compensation capacitor, so every extracted charge
+       reads about 4% above silicon and the phase margin and noise on the extraction are slightly optimistic.
+       The datasheet called the 0.57 fF real wiring.
+     - medium
+     - The sign-off keeps Magic's extraction, and the top plate keeps its full contact, since a smaller one
+       only hides the count and adds plate resistance. The datasheet and the design notes state the count, its
+       size and its cause, with the silicon estimate beside the signed-off figures.
+     - ``make silicon``: the plates of each capacitor extracted alone, the count removed from the pixel's
+       extraction, and the ``row``, ``loop`` and ``noise`` benches on it at every corner (design notes)
+   * - 21
+     - Two datasheet figures did not say what they measure. "Each step puts at most 0.02 LSB" was the charge
+       of one 50 ns clock period, while a whole code step carries about 0.044 LSB, and the core's area of
+       2,440 um2 was the sign-off's bounding box of the GDS while its drawn layers span 52.15 by 46.12 um.
+     - low
+     - The datasheet gives the charge of one clock period and of a whole code step, and the drawn extent
+       beside the sign-off's area with the reason they differ.
+     - ``code_change`` prints the whole step's charge (``jump_step_charge_lsb``) beside the worst clock period;
+       the datasheet against the runs
+
+Plan for the mask register and the array grid
+---------------------------------------------
+
+The plan for the per-pixel mask register and the array's supply grid model was read by a reader who had no
+part in it, with the kit's Liberty, LEF and SPICE views and a linear RC model of the row's wires, without
+circuit simulation. The plan was changed for each case. Neither part is built yet, so each case stands in
+``signoff/pending`` until its test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - 22
+     - A clock fed out to pixel 64 and back reaches pixel 1 several ns after ``mask_in`` changes, so pixel 1
+       takes the bit launched on the same edge, and the clock edge at every flop is 5 to 10 ns, outside the
+       cell's characterised 1.5 ns.
+     - high
+     - The clock runs forward with the data on a wide track from one strong kit clock buffer, and ``mask_in``
+       changes on the falling edge.
+     - A ``mask_chain`` transistor bench (readback errors, clock edge at pixels 1, 32 and 64, hold margins),
+       not built (``mask_register`` in ``signoff/pending``)
+   * - 23
+     - Flip-flops without a set come up half 0 after a reset with the clock stopped, and inject on the first
+       inject edge.
+     - high
+     - Flip-flops with an asynchronous set (``sky130_fd_sc_hd__dfstp_1``), set while the clock is stopped.
+     - Icarus reset test with the clock held still; transistor flops from a supply ramp with the set held; not
+       built (``mask_register``)
+   * - 24
+     - Flops on the row's analog supply move the far supply and ground by 1.4 to 2.5 mV as they shift, about
+       0.5 to 1 LSB into every far front end in one clock period.
+     - medium
+     - The flops run from the pixel's digital supply and ground, which the loads do not return to.
+     - A row bench with the far pixel masked during a load, at most 0.25 LSB a clock period; not built
+       (``mask_register``)
+   * - 25
+     - With the spine open or two equal rows, the grid model's checks cannot see a spine stamped on the wrong
+       nodes, and the two-row deck is past the 1,500 kit devices of a CI deck.
+     - medium
+     - Unequal rows (codes 255 and 0), limit cases that load the spine, a printed nonzero spine current, and
+       the two-row deck as a recorded make target.
+     - pytest limit cases and the recorded two-row run; not built (``array_grid_model``)
+   * - 26
+     - 64 transistor flops and two patterns read back break the deck's device and time budget, and a pattern
+       that repeats every two bits misses a chain two stages short.
+     - medium
+     - Transistor flops at both ends of the chain, XSPICE flops with the cell's Liberty delays between them,
+       and a pseudo-random pattern.
+     - The ``mask_chain`` bench's device count, readback errors and margins; not built (``mask_register``)
+
+Near-to-far error at fast_hot
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 27
+     - Pair B has too little drain room at ff and 70 C. Its gates sit at the local ground and ``sense``, so in
+       the far pixel it keeps 71 mV beyond saturation and its gm falls 1.8% below pair A's while it carries
+       the 40 mV ground imbalance. The far degeneration then sits 0.82 mV low, and the near-to-far error is
+       0.297% at fast_hot against 0.003% at tt. The amplifier's comment that both pairs keep their drain room
+       does not hold at ff, and the ground-sense test uses a 10 mV step on one pixel.
+     - medium
+     - Not mended yet. The plan gives pair B 50 to 100 mV more drain room without taking it from the load
+       mirror or from tail A at slow_cold, and draws the schematic devices as the layout's fingers. The row
+       holds the binding 0.5% limit meanwhile.
+     - near_far_error at every corner (met); a headroom row on pair B's margin and a 40 mV ground-sense test
+       are not built (``pair_b_drain_room`` in ``signoff/pending``)
