@@ -454,8 +454,9 @@ comes with it, and the target runs only the corners that it adds.
      - The largest code voltage, load step and charge of all, with pair B at its least drain room.
 
 The first corner has the same settings as slow_cold. The record below is from the run ``make crossings``
-on the final design: the drawn pixel from its extraction and the edge from its schematic. The target took
-18 minutes on a loaded machine (25 CPU minutes), of which the four ``row`` runs took 2 to 4 minutes each.
+on the design with the twenty-unit pedestal: the drawn pixel from its extraction and the edge from its
+schematic. The target took 8.4 minutes on two cores while other jobs shared the machine (19 CPU minutes). It
+now runs the ``offset`` bench with its 100 mismatch samples at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -469,33 +470,57 @@ on the final design: the drawn pixel from its extraction and the edge from its s
    * - Near-to-far error (``row``)
      - at most 0.5%
      - 0.019%
-     - 0.294%
-     - 0.023%
-     - 0.223%
+     - 0.297%
+     - 0.022%
+     - 0.227%
    * - Far full-scale charge (``row``)
      - 3.2 to 7.8 fC
      - 7.008 fC
-     - 3.888 fC
-     - 3.635 fC
-     - 7.501 fC
+     - 3.887 fC
+     - 3.636 fC
+     - 7.498 fC
    * - Code voltage at code 255 (``dac``)
      - no row
      - 325.6 mV
      - 263.1 mV
      - 245.5 mV
-     - 349.1 mV
-   * - Code error (``dac``)
+     - 349.0 mV
+   * - Code voltage at code 0, the pedestal (``dac``)
+     - no row
+     - 23.7 mV
+     - 19.1 mV
+     - 17.9 mV
+     - 25.4 mV
+   * - Code error, high gain (``dac``)
      - at most 1 LSB
-     - 0.003 LSB
+     - 0.005 LSB
      - 0.002 LSB
-     - 0.003 LSB
+     - 0.005 LSB
      - 0.002 LSB
+   * - Code error, low gain (``dac``)
+     - at most 1 LSB
+     - 0.190 LSB
+     - 0.119 LSB
+     - 0.190 LSB
+     - 0.119 LSB
    * - Pedestal (``dac``)
-     - 9.5 to 10.5 units
-     - 10.00
-     - 10.00
-     - 10.00
-     - 10.00
+     - 19.5 to 20.5 units
+     - 20.00
+     - 20.00
+     - 20.00
+     - 20.00
+   * - Offset sigma over the pedestal, 100 samples (``offset``)
+     - at most 0.222
+     - 0.107
+     - 0.138
+     - 0.142
+     - 0.104
+   * - Offset sigma, 100 samples (``offset``)
+     - no row
+     - 2.58 mV
+     - 2.65 mV
+     - 2.58 mV
+     - 2.65 mV
    * - Unit-cell spread, worst of 3 samples (``unary``)
      - at most 1.5%
      - 0.83%
@@ -522,22 +547,22 @@ on the final design: the drawn pixel from its extraction and the edge from its s
      - 75.9 deg
    * - Injection-node noise (``noise``)
      - at most 400 uVrms
-     - 207.3 uVrms
-     - 225.7 uVrms
-     - 201.5 uVrms
-     - 234.2 uVrms
+     - 228.0 uVrms
+     - 250.3 uVrms
+     - 222.8 uVrms
+     - 258.4 uVrms
    * - Masked-pixel charge, run at 70 C (``mask``)
      - at most 0.25 LSB
-     - 7.3e-7 LSB
-     - 8.5e-7 LSB
-     - 8.2e-7 LSB
-     - 7.8e-7 LSB
+     - 7.6e-7 LSB
+     - 8.9e-7 LSB
+     - 8.6e-7 LSB
+     - 8.1e-7 LSB
    * - Pixel power at code 0 (``power``)
      - 10 uW at typical only
-     - 5.92 uW
-     - 5.95 uW
-     - 5.92 uW
-     - 5.95 uW
+     - 6.50 uW
+     - 6.52 uW
+     - 6.50 uW
+     - 6.52 uW
    * - Far amplifier bias against the near one (``headroom``)
      - at least 50%
      - 77.7%
@@ -550,12 +575,18 @@ on the final design: the drawn pixel from its extraction and the edge from its s
      - 53 mV (load mirror)
      - 69 mV (load mirror)
      - 53 mV (load mirror)
+   * - Pair B's margin in the far pixel (``headroom``)
+     - no row
+     - 387 mV
+     - 70 mV
+     - 387 mV
+     - 70 mV
    * - Steering device margin (``headroom``)
      - at least 50 mV
      - 227 mV
      - 254 mV
      - 365 mV
-     - 108 mV
+     - 109 mV
    * - Unit-cell output switch margin (``dac``)
      - no row
      - 313 mV
@@ -574,18 +605,22 @@ crossing, which is expected and not a finding. The record has these findings:
   poly low. The headroom check now stops below 200 mV, and the noise floor is the full-band noise of 25 kOhm.
 - The unit cell's output switch leaves saturation by 9 mV at ``crossing_fast_rc_high``. Its gate is at
   ground when on, so its source sits one low-threshold gate-source voltage above ground, least at ff and
-  70 C, while its drain is the code node at its highest, 349.1 mV. The cascode below keeps 486 mV, so the
+  70 C, while its drain is the code node at its highest, 349.0 mV. The cascode below keeps 486 mV, so the
   cell still sets its current, its output resistance halves to 58 GOhm and the code error stays at
   0.002 LSB. No row depends on it, so it is recorded here and not held by a row. The sign-off corners do not
   show it, since fast_hot keeps 114 mV with its resistors low.
 - The far full-scale charge reaches 7.50 fC at ``crossing_fast_rc_high``, 4% under the 7.8 fC limit, with
-  the extraction's extra 0.57 fF across the injection capacitor.
+  the extraction's extra 0.57 fF across the injection capacitor, of which 0.42 fF is Magic's MIM count (see
+  the MIM count below).
+- The pedestal is least at ``crossing_slow_rc_low`` (17.9 mV), where the offset's sigma over the pedestal is
+  0.142 against the row's 0.222, so the pedestal stands 7.0 sigma of the bench's offset and 5.4 sigma of the
+  model's 3.3 mV above zero.
 - The steering device keeps only 108 mV at ``crossing_fast_rc_high``, where the high poly puts the load's
   drop at its largest at the lowest supply. The project's row steer_load_headroom holds 50 mV at 1.62 V at
   every sign-off corner.
 
 The thinnest margins that hold are the far pixel's load mirror at 53 mV at both ff crossings, pair B at
-70 mV there, and the near-to-far error of 0.29% at ``crossing_fast_hot``.
+70 mV there, and the near-to-far error of 0.30% at ``crossing_fast_hot``.
 
 Code check at low gain
 ----------------------
