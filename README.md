@@ -2,7 +2,7 @@
 
 Aboline is an 8-bit test-charge injector for the pixel front ends of a photon-counting X-ray chip, designed at
 transistor level on SKY130. One edge DAC serves a row of 64 pixels, and each pixel injects a known charge
-into its front end, from 0.20 fC at code 0 to about 5.3 fC at code 255 in steps of about 0.02 fC. The far
+into its front end, from 0.39 fC at code 0 to about 5.3 fC at code 255 in steps of about 0.019 fC. The far
 pixel of the row gets the same full-scale charge as the near pixel within 0.5%, although the row ground rises
 about 40 mV along the row. Each pixel's amplifier references its current to its own ground (Kelvin
 compensation), where an injector that returns its current on the row ground loses 13.0% at the far end.
@@ -17,12 +17,12 @@ compensation), where an injector that returns its current on the row ground lose
  | code_decoder ->  dac_array        |               | pass_stage: NMOS, 29 kOhm from src to ground |
  |  255 unary cells, 0.5 uA each     |               |     | d                 gsense = own ground   |
  | reference: 1 uA in, gain select,  |   inject -----|-> pulser: steer into 50 kOhm load or dummy  |
- |   pedestal of 10 units            |   mask -------|->   inj --||-- q (10 fF) --> front end      |
+ |   pedestal of 20 units            |   mask -------|->   inj --||-- q (10 fF) --> front end      |
  | code_resistor, code -> sense      |               +---------------------------------------------+
  +-----------------------------------+
 ```
 
-The edge DAC sets a code voltage of (code + 10) x 1.13 mV across one unit of poly resistor, referred to a sense
+The edge DAC sets a code voltage of (code + 20) x 1.09 mV across one code resistor, referred to a sense
 line that carries no current. In each pixel a differential difference amplifier forces the same voltage
 across a 13-unit degeneration resistor from the pass device's source to the pixel's own ground. The inject
 signal steers that current from a matched dummy into a 22-unit load, and the load's step reaches the front end
@@ -147,8 +147,9 @@ signoff sim signoff/aboline.toml pixel --samples 0        # skip the mismatch sa
 Charge is the integral of the total current leaving a pixel's `q` into its charge amplifier, taken through a
 0 V ammeter and integrated on a 1 fF bench capacitor, from just before the inject edge until the amplifier
 has settled. A bench that sets a code also runs operating points at code 0 and code 255 and stops with
-`Error:` when its code voltage is more than 1 LSB from (code + 10) LSB with `hg` high, or (code + 20) LSB
-with `hg` low, the LSB taken from the code-255 voltage.
+`Error:` when its code voltage is more than 1 LSB from (code + 20) LSB with `hg` high, or (code + 40) LSB
+with `hg` low, the LSB taken from the code-255 voltage. The pedestal, the design LSB and the far row drop that
+the benches use are defined once, in `benches/parts/design.spice`.
 
 The row netlists hold 64 supply and 64 ground segments of 1.5 Ohm, 64-segment RC estimates on the code, sense,
 bias and inject lines, complete near and far pixels, and 62 lumped stand-ins. Each stand-in draws the near
