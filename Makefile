@@ -10,7 +10,8 @@ CROSSING_BENCHES := dac unary decoder pixel loop headroom mask power noise row
 
 GENERATED := cells/code_decoder.spice cells/dac_array.spice \
 	benches/parts/row_netlist.spice benches/parts/row_uncompensated_netlist.spice \
-	benches/parts/row_inl_netlist.spice benches/parts/code_sequence.spice
+	benches/parts/row_inl_netlist.spice benches/parts/far_pixel_netlist.spice \
+	benches/parts/code_sequence.spice benches/parts/settle_sequence.spice
 
 .PHONY: setup netlists decoder dac-array row-netlists code-sequence check-generated test row logic-test flow datasheet-plots signoff \
 	layout layout-picture crossings lowgain-inl clean

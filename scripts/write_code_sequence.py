@@ -9,7 +9,9 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK = os.path.join(ROOT, "build", "code_sequence")
 OUTPUT = os.path.join(ROOT, "benches", "parts", "code_sequence.spice")
+SETTLE_OUTPUT = os.path.join(ROOT, "benches", "parts", "settle_sequence.spice")
 BENCH = "tests/logic/code_sequence_tb.sv"
+SETTLE_BENCH = "tests/logic/settle_sequence_tb.sv"
 SOURCES = ["rtl/code_register.sv", "rtl/code_decoder.sv", "rtl/code_logic.sv"]
 
 START_CODE = 125
@@ -17,6 +19,12 @@ FIRST_CODE = 131
 RELOAD_AT = 129
 SECOND_CODE = 122
 IDLE_EDGES = 10
+
+# Settling sequences: down the whole range, up and down by 64
+# The register holds each target for 15 us after busy falls, room for the wait and the inject pulse.
+SETTLE_START = 255
+SETTLE_TARGETS = (0, 64, 0)
+SETTLE_IDLE_EDGES = 300
 
 # Analog timing, in ns
 FIRST_EDGE_NS = 300
@@ -27,28 +35,30 @@ BIT_EDGE_NS = 1
 START = re.compile(r"start code (\d+) high_gain ([01]) busy ([01])")
 EDGE = re.compile(r"edge (\d+) code (\d+) high_gain ([01]) busy ([01])")
 RELOAD = re.compile(r"reload (\d+)")
+LOAD = re.compile(r"load (\d+)")
 
 
 class SequenceError(Exception):
     pass
 
 
-def run_bench():
+def run_bench(bench, plusargs):
+    """Compile and run one sequence bench, returning its output."""
     os.makedirs(WORK, exist_ok=True)
-    compiled = os.path.join(WORK, "code_sequence_tb.vvp")
+    top = os.path.splitext(os.path.basename(bench))[0]
+    compiled = os.path.join(WORK, f"{top}.vvp")
     compile_command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", compiled,
-                       "-s", "code_sequence_tb", BENCH, *SOURCES]
+                       "-s", top, bench, *SOURCES]
     result = subprocess.run(compile_command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
-        raise SequenceError(f"the sequence bench does not compile:\n{result.stdout}{result.stderr}")
+        raise SequenceError(f"{bench} does not compile:\n{result.stdout}{result.stderr}")
 
-    run_command = ["vvp", "-n", compiled, f"+start={START_CODE}", f"+first={FIRST_CODE}",
-                   f"+reload_at={RELOAD_AT}", f"+second={SECOND_CODE}", f"+idle={IDLE_EDGES}"]
+    run_command = ["vvp", "-n", compiled, *plusargs]
     result = subprocess.run(run_command, cwd=ROOT, capture_output=True, text=True)
-    with open(os.path.join(WORK, "code_sequence_tb.log"), "w") as log:
+    with open(os.path.join(WORK, f"{top}.log"), "w") as log:
         log.write(result.stdout + result.stderr)
     if result.returncode != 0 or result.stderr.strip():
-        raise SequenceError(f"the sequence bench failed:\n{result.stdout}{result.stderr}")
+        raise SequenceError(f"{bench} failed:\n{result.stdout}{result.stderr}")
     return result.stdout
 
 
@@ -95,24 +105,25 @@ def parse_run(text):
     return start, [code for code, _ in edges]
 
 
-def level(code, bit):
-    return "$&high" if (code >> bit) & 1 else "0"
+def level(code, bit, high="$&high"):
+    return high if (code >> bit) & 1 else "0"
 
 
-def bit_points(start, codes, bit):
-    points = [("0", level(start, bit))]
+def bit_points(start, codes, bit, high="$&high"):
+    level_of = lambda code: level(code, bit, high)
+    points = [("0", level_of(start))]
     previous = start
     for index, code in enumerate(codes):
         if (code ^ previous) >> bit & 1:
             change = FIRST_EDGE_NS + index * PERIOD_NS + BIT_DELAY_NS
-            points.append((f"{change}e-9", level(previous, bit)))
-            points.append((f"{change + BIT_EDGE_NS}e-9", level(code, bit)))
+            points.append((f"{change}e-9", level_of(previous)))
+            points.append((f"{change + BIT_EDGE_NS}e-9", level_of(code)))
         previous = code
 
     # Hold a bit that never changes to the end, since a PWL needs two points
     if len(points) == 1:
         end = FIRST_EDGE_NS + len(codes) * PERIOD_NS
-        points.append((f"{end}e-9", level(start, bit)))
+        points.append((f"{end}e-9", level_of(start)))
     return points
 
 
@@ -141,17 +152,124 @@ def write_deck(start, codes):
         handle.write("\n".join(lines) + "\n")
 
 
+def parse_settle_run(text):
+    """Return the start code, the code after every edge, and the edge of every load and busy fall."""
+    start = None
+    pending = None
+    edges = []
+    loads = []
+    falls = []
+    targets = []
+    for line in text.splitlines():
+        if match := START.fullmatch(line):
+            if start is not None:
+                raise SequenceError("two start lines")
+            code, gain, busy = (int(field) for field in match.groups())
+            if (code, gain, busy) != (SETTLE_START, 1, 0):
+                raise SequenceError(f"the register did not settle at code {SETTLE_START}, high gain: {line}")
+            start = code
+        elif match := LOAD.fullmatch(line):
+            if start is None or pending is not None:
+                raise SequenceError(f"load out of order: {line}")
+            pending = int(match.group(1))
+        elif match := EDGE.fullmatch(line):
+            index, code, gain, busy = (int(field) for field in match.groups())
+            if start is None or index != len(edges):
+                raise SequenceError(f"edge out of order: {line}")
+            if gain != 1:
+                raise SequenceError(f"the gain changed: {line}")
+            if pending is not None:
+                loads.append(index)
+                targets.append(pending)
+                pending = None
+            if not targets:
+                raise SequenceError(f"edge before the first load: {line}")
+            if busy != (code != targets[-1]):
+                raise SequenceError(f"busy does not follow the code: {line}")
+            if busy and len(falls) == len(targets):
+                raise SequenceError(f"the code left its target before the next load: {line}")
+            if not busy and len(falls) < len(targets):
+                falls.append(index)
+            edges.append(code)
+        else:
+            raise SequenceError(f"unparsed line: {line!r}")
+
+    if start is None or not edges:
+        raise SequenceError("no start or no edges in the run")
+    if tuple(targets) != SETTLE_TARGETS or len(falls) != len(targets):
+        raise SequenceError(f"expected targets {SETTLE_TARGETS} each reached, saw {targets} reaching {len(falls)}")
+
+    # Check the moves, and the idle edges after each busy fall
+    previous = start
+    for code in edges:
+        if abs(code - previous) > 1:
+            raise SequenceError(f"code jumped from {previous} to {code}")
+        previous = code
+    ends = loads[1:] + [len(edges)]
+    for fall, end in zip(falls, ends):
+        if end - fall - 1 != SETTLE_IDLE_EDGES:
+            raise SequenceError(f"{end - fall - 1} idle edges after busy fell at edge {fall}, "
+                                f"expected {SETTLE_IDLE_EDGES}")
+    return start, edges, loads, falls
+
+
+def write_settle_deck(start, codes, loads, falls):
+    edge_time = lambda index: FIRST_EDGE_NS + index * PERIOD_NS
+    end = edge_time(len(codes))
+    lines = [
+        "* Settling sequences of the code register",
+        "* Generated by scripts/write_code_sequence.py from the register's Icarus run; "
+        "edit the generator, not this file.",
+        "",
+        f"* bit drives, 1 kOhm each, {BIT_DELAY_NS} ns after each edge with {BIT_EDGE_NS} ns edges",
+        "* The drives are netlist sources, because ngspice's alter takes too few points for bit 0.",
+    ]
+    for bit in range(8):
+        points = [f"{time} {value}" for time, value in bit_points(start, codes, bit, "{vdd}")]
+        lines.append(f"vbit{bit} bit{bit} 0 pwl(")
+        for first in range(0, len(points), 8):
+            lines.append("+ " + " ".join(points[first:first + 8]))
+        lines.append("+ )")
+        lines.append(f"rbit{bit} bit{bit} code{bit} 1k")
+    lines += [
+        "",
+        ".control",
+        "* start codes, targets, the edges that take the loads, and busy falling",
+        f"compose settle_starts values {start} " + " ".join(str(code) for code in SETTLE_TARGETS[:-1]),
+        "compose settle_targets values " + " ".join(str(code) for code in SETTLE_TARGETS),
+        "compose settle_loads values " + " ".join(f"{edge_time(index)}e-9" for index in loads),
+        "compose settle_falls values " + " ".join(f"{edge_time(index) + BIT_DELAY_NS}e-9" for index in falls),
+        f"let settle_end = {end}e-9",
+        f"let settle_first_edge = {FIRST_EDGE_NS}e-9",
+        ".endc",
+    ]
+    with open(SETTLE_OUTPUT, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def main():
     try:
         print(f"running {BENCH}: start {START_CODE}, load {FIRST_CODE}, "
               f"reload {SECOND_CODE} at {RELOAD_AT}", flush=True)
-        start, codes = parse_run(run_bench())
+        plusargs = [f"+start={START_CODE}", f"+first={FIRST_CODE}", f"+reload_at={RELOAD_AT}",
+                    f"+second={SECOND_CODE}", f"+idle={IDLE_EDGES}"]
+        start, codes = parse_run(run_bench(BENCH, plusargs))
         print(f"{len(codes)} edges: " + " ".join(str(code) for code in codes), flush=True)
         write_deck(start, codes)
+        print(f"wrote {os.path.relpath(OUTPUT, ROOT)}", flush=True)
+
+        print(f"running {SETTLE_BENCH}: start {SETTLE_START}, targets "
+              + " ".join(str(code) for code in SETTLE_TARGETS), flush=True)
+        first, second, third = SETTLE_TARGETS
+        plusargs = [f"+start={SETTLE_START}", f"+first={first}", f"+second={second}",
+                    f"+third={third}", f"+idle={SETTLE_IDLE_EDGES}"]
+        start, codes, loads, falls = parse_settle_run(run_bench(SETTLE_BENCH, plusargs))
+        print(f"{len(codes)} edges, loads at edges {loads}, busy falls at edges {falls}", flush=True)
+        write_settle_deck(start, codes, loads, falls)
+        print(f"wrote {os.path.relpath(SETTLE_OUTPUT, ROOT)}")
     except (SequenceError, OSError) as error:
         print(f"Error: {error}")
         return 1
-    print(f"wrote {os.path.relpath(OUTPUT, ROOT)}")
     return 0
 
 

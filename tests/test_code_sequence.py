@@ -56,3 +56,70 @@ def test_bit_points():
                       ("352e-9", "0"), ("353e-9", "$&high")]
     assert write_code_sequence.bit_points(125, [126, 127], 6) == [
         ("0", "$&high"), ("400e-9", "$&high")]
+
+
+SETTLE_RUN = os.path.join(ROOT, "tests", "cases", "code_sequence", "settle_run.log")
+
+
+def read_settle_run():
+    with open(SETTLE_RUN) as handle:
+        return handle.read()
+
+
+def test_recorded_settle_run():
+    print("parsing the recorded settling run")
+    start, codes, loads, falls = write_code_sequence.parse_settle_run(read_settle_run())
+    assert start == 255
+    assert loads == [0, 555, 919]
+    assert falls == [254, 618, 982]
+    assert [codes[index] for index in falls] == [0, 64, 0]
+    assert codes[:3] == [254, 253, 252] and codes[253] == 1
+    assert codes[555:557] == [1, 2] and codes[919:921] == [63, 62]
+    assert len(codes) == 983 + write_code_sequence.SETTLE_IDLE_EDGES
+
+
+# Each garbled settling run must stop the writer
+@pytest.mark.parametrize("old, new", [
+    ("edge 100 code 154", "edge 100 code 152"),
+    ("edge 254 code 0 high_gain 1 busy 0", "edge 254 code 0 high_gain 1 busy 1"),
+    ("edge 253 code 1 high_gain 1 busy 1", "edge 253 code 1 high_gain 1 busy 0"),
+    ("edge 300 code 0 high_gain 1", "edge 300 code 0 high_gain 0"),
+    ("load 64\n", ""),
+    ("load 64\n", "load 65\n"),
+    ("edge 700 code 64 high_gain 1 busy 0\n", ""),
+    ("start code 255 high_gain 1 busy 0", "start code 254 high_gain 1 busy 0"),
+    ("edge 10 code 244 high_gain 1 busy 1", "edge 10 code 244 high_gain 1 busy 1\nwarning: x"),
+    ("edge 300 code 0 high_gain 1 busy 0", "edge 300 code 1 high_gain 1 busy 1"),
+])
+def test_garbled_settle_run_fails(old, new):
+    text = read_settle_run()
+    assert old in text
+    with pytest.raises(write_code_sequence.SequenceError):
+        write_code_sequence.parse_settle_run(text.replace(old, new, 1))
+
+
+def test_short_settle_tail_fails():
+    print("dropping the last idle edge of the settling run")
+    text = read_settle_run().rstrip("\n")
+    with pytest.raises(write_code_sequence.SequenceError):
+        write_code_sequence.parse_settle_run(text.rsplit("\n", 1)[0])
+
+
+def test_empty_settle_run_fails():
+    with pytest.raises(write_code_sequence.SequenceError):
+        write_code_sequence.parse_settle_run("")
+
+
+# Known settling deck: load, busy-fall and bit-drive times from a short run
+def test_settle_deck(tmp_path, monkeypatch):
+    print("writing a settling deck from a five-edge run")
+    output = tmp_path / "settle_sequence.spice"
+    monkeypatch.setattr(write_code_sequence, "SETTLE_OUTPUT", str(output))
+    write_code_sequence.write_settle_deck(2, [1, 0, 0, 1, 1], [0, 3], [1, 3])
+    text = output.read_text()
+    assert "compose settle_loads values 300e-9 450e-9\n" in text
+    assert "compose settle_falls values 352e-9 452e-9\n" in text
+    assert "let settle_end = 550e-9\n" in text
+    assert "vbit0 bit0 0 pwl(\n+ 0 0 302e-9 0 303e-9 {vdd} 352e-9 {vdd} 353e-9 0 452e-9 0 453e-9 {vdd}\n+ )\n" in text
+    assert "vbit1 bit1 0 pwl(\n+ 0 {vdd} 302e-9 {vdd} 303e-9 0\n+ )\nrbit1 bit1 code1 1k\n" in text
+    assert "vbit7 bit7 0 pwl(\n+ 0 0 550e-9 0\n+ )\n" in text

@@ -141,3 +141,30 @@ def test_generator_without_bias_devices_fails(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "no vbamp-gated PMOS" in result.stderr
+
+
+def test_far_pixel_rails_carry_the_row_drop():
+    print("writing the far pixel alone")
+    lines = gen_row.write_far_pixel()
+    supply = [line.split() for line in lines if line.startswith("rvdd_")]
+    ground = [line.split() for line in lines if line.startswith("rgnd_")]
+    assert len(supply) == 64 and len(ground) == 64
+    assert [float(fields[3]) for fields in supply[:2]] == [96, 94.5]
+    assert float(supply[-1][3]) == 1.5
+    assert sum(float(fields[3]) for fields in ground) == 3120
+    assert supply[0][1:3] == ["vdd", "vrow_1"] and ground[-1][1:3] == ["grow_63", "grow_64"]
+
+
+def test_far_pixel_pin_loads():
+    print("checking the pin loads of the other 63 pixels")
+    lines = gen_row.write_far_pixel()
+    pins = [line.split() for line in lines if line.startswith("cpin_")]
+    assert len(pins) == 4 * 63
+    code = [fields for fields in pins if fields[0].startswith("cpin_code_")]
+    assert code[0] == ["cpin_code_1", "code_1", "grow_1", "2.5e-13"]
+    assert code[-1][1] == "code_63"
+    bias = next(fields for fields in pins if fields[0] == "cpin_vbamp_5")
+    assert bias[2] == "vrow_5"
+    far = next(line for line in lines if line.startswith("xfar ")).split()
+    assert far[1:4] == ["vrow_64", "grow_64", "grow_64"]
+    assert far[4:6] == ["code_64", "sense_64"]

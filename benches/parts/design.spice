@@ -11,9 +11,13 @@
 .param far_drop_zero = 10.6m
 .param far_drop_full = 41.6m
 
+* Wait from busy falling to the next inject edge
+.param inject_wait = 5u
+
 .csparam pedestal_units = {pedestal_units}
 .csparam unit_current_design = {unit_current_design}
 .csparam code_lsb_design = {code_lsb_design}
 .csparam code_steps = {code_steps}
 .csparam far_drop_zero = {far_drop_zero}
 .csparam far_drop_full = {far_drop_full}
+.csparam inject_wait = {inject_wait}
