@@ -12,7 +12,7 @@
 .param far_drop_full = 41.6m
 
 * Wait from busy falling to the next inject edge
-.param inject_wait = 5u
+.param inject_wait = 10u
 
 .csparam pedestal_units = {pedestal_units}
 .csparam unit_current_design = {unit_current_design}
