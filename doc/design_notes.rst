@@ -656,3 +656,142 @@ code 255 with a pedestal of 20 LSB.
 The worst sample is sample 3 at 0.483 LSB, under the 1 LSB binding limit and 0.017 LSB under the 0.5 LSB
 stretch, so no sample misses either. The run took 3,900 s of CPU (65 CPU minutes, 6.5 a sample) and 33 minutes
 on two cores while other jobs shared the machine.
+
+Settling after a code change
+----------------------------
+
+The pixel's loop is slowest at code 0, so a pixel that has just been stepped down to a low code still carries
+part of the old current when ``busy`` falls. The ``settle`` bench (``benches/settle.sp``) measures what is
+left at the next inject edge. The code register's own sequence, from its Icarus run
+(``tests/logic/settle_sequence_tb.sv``, written into ``benches/parts/settle_sequence.spice`` by
+``scripts/write_code_sequence.py``), takes the code from 255 down to 0, up to 64 and down to 0 again, and
+holds each target for 300 clocks after ``busy`` falls. The bits drive the schematic edge with its decoder
+through 1 kOhm with 1 ns edges, and the edge drives the extracted far pixel through the row's code, sense,
+bias and inject lines (64 segments of 42 Ohm and 15 fF, as in ``scripts/gen_row.py``). One inject edge follows
+each target after ``inject_wait`` (``benches/parts/design.spice``), and its charge is read from 10 ns before
+the edge to 190 ns after it. Two more transients of the same run hold the same pixel at codes 0 and 64 from an
+operating point and inject once, and the pixel's own LSB is the difference of these two charges over 64. The
+bench prints each sequence's charge against the held pixel in LSB (``settle_255_to_0_lsb``,
+``settle_0_to_64_lsb``, ``settle_64_to_0_lsb``) and the largest size of the three as ``settle_error_lsb``,
+which the project's rows settle_error (every corner) and settle_error_samples (two mismatch samples at
+fast_hot) hold at 0.25 LSB. It also prints the pass source against the held pixel once a microsecond after
+``busy`` falls.
+
+The row's stand-ins have no amplifier, so they put nothing on the code and sense lines. The real row has 64
+pixels there, and the far pixel netlist (``benches/parts/far_pixel_netlist.spice``) gives each of taps 1 to 63
+one pixel's pin loads. These were measured with ``.ac`` on the extracted pixel at fast_hot at 1 MHz, the scale
+of one code step's settling: 0.25 pF on ``code`` (0.20 to 0.22 pF at slow_cold and at codes 64 and 255), 0.12
+pF on ``sense``, 0.20 pF on ``vbamp`` to the local supply and 4 fF on ``inject``. With them the edge's code
+voltage ends each 50 ns clock of a ramp about 0.4 LSB short of the new code at fast_hot.
+
+Every pixel follows the same code, so after a code change the whole row lags as the far pixel does. Each
+supply and ground segment of the far pixel netlist is therefore 1.5 Ohm times the number of pixels beyond it
+and carries this pixel's current alone, 3,120 Ohm in all on each rail. Each tap then sits where it sits in a
+row of pixels that all draw what this one draws, at every instant of the settling. The bench prints the far
+ground rise at code 255 before the first edge and at code 0 in the held run: 39.7 and 11.8 mV at tt, 39.2 and
+11.7 mV at slow_cold, 40.2 and 12.0 mV at fast_hot. The design values in ``benches/parts/design.spice`` are
+41.6 and 10.6 mV. The code-0 value predates the doubled pedestal, which adds about 1.2 mV.
+
+The charge is read 190 ns after the edge, because a photon-counting front end shapes in about 100 ns, and a
+later window lets the pixel settle during the window itself. The held pixel's charge rings by about 0.3 LSB
+over the first microseconds after the edge, the same way in both runs, so the difference is not affected. At
+fast_hot with a 5 us wait, a window of 990 ns read 0.14 LSB where 190 ns reads 0.29 LSB.
+
+Failures met
+~~~~~~~~~~~~
+
+The first run stepped the code by two LSB every other clock. ngspice's ``alter`` takes fewer than about 1,000
+words, and bit 0 of the sequence needs over 1,500, so ``alter: too many args`` left bit 0 at its last DC
+value. The generated file now holds the bit drives as netlist PWL sources. The shared code check
+(``benches/parts/code_bits.spice``) declares its own bit sources, so the settle bench reads the LSB from the
+settled code 255 before the first edge and stops with ``Error:`` when the code at an inject edge or in a held
+run is more than 1 LSB from (code + 20) LSB.
+
+``compose`` reads a list of negative values as one expression, so ``compose x values -1.5 -2.5`` makes a
+scalar of -4. The bench keeps each charge as a named scalar in the ``const`` plot, which every later analysis
+can read.
+
+At the default tolerance the 0 to 64 sequence read -0.057 LSB at fast_hot with a 12 us wait, while its pass
+source was within 0.001 LSB of the held pixel's. The pass source at code 64 sits near 81 mV and converges to
+about reltol times that, 0.08 LSB at the default. The same run at ``reltol=1e-4`` without bypass read -0.0001
+LSB, and at ``reltol=3e-4`` -0.005 LSB, with the 255 to 0 and 64 to 0 sequences within 0.0005 LSB of the tight
+run. The bench runs at 3e-4, which costs about 1.2 times the default against 1.5 times for 1e-4 (233 s and 292
+s of CPU for the two runs side by side). Device bypass (``bypass=1`` at 1e-4) found a false operating point in
+both held runs, and the bench's code check stopped it with ``Error:``. These runs were made on copies of the
+bench's deck from ``signoff sim signoff/aboline.toml settle --corner fast_hot`` with only the ``option`` line
+changed.
+
+With the datasheet's wait of 5 us the bench missed the row at fast_hot (``signoff sim signoff/aboline.toml
+settle --corner fast_hot``):
+
+========  ===============  ==============  ===============
+Wait      255 to 0 (LSB)   0 to 64 (LSB)   64 to 0 (LSB)
+========  ===============  ==============  ===============
+5 us      0.293            -0.067          0.270
+========  ===============  ==============  ===============
+
+This run was at the default tolerance, so its 0 to 64 figure is mostly solver noise.
+
+The cause is the loop at code 0. The doubled pedestal raised the far pixel's unity-gain frequency at code 0 to
+104 kHz at fast_hot (``signoff sim signoff/aboline.toml loop --corner fast_hot``) and 144 kHz at slow_cold,
+but the pass source still lags by about 21 LSB when ``busy`` falls after the 20 LSB a microsecond ramp, and
+the lag decays with a time constant near 1.4 us. A pixel with a negative offset runs less current at code 0
+and settles more slowly. The upward sequence is not affected, because the loop at code 64 settles within 0.02
+LSB in 5 us. Approaching every target from below cannot help at code 0, and a faster low-code loop would need
+the pixel core and its layout, so the wait is lengthened.
+
+The wait was chosen from the pass source's lag behind the held pixel (in LSB) after the 255 to 0 sequence at
+fast_hot, with ``inject_wait`` at 12 us (``signoff sim signoff/aboline.toml settle --corner fast_hot --samples
+8 -j 2``, stopped after five samples). The last case adds 10.2 mV in series with the far pixel's ``sense`` pin
+in a copy of the deck, which lowers its current at code 0 as an offset of -10.2 mV would. That is 3.9 sigma of
+the extracted pixel's offset at fast_hot, whose sigma is 2.65 mV over 100 samples (``signoff sim
+signoff/aboline.toml offset --corner fast_hot``, -7.7 to +5.8 mV, 84 s of CPU). The offset is the held pixel's
+pass source less its code voltage at code 0.
+
+====================  ============  ======  ======  ======  ======  ======================
+Pixel                 Offset (mV)   5 us    8 us    10 us   11 us   Time constant, 5-8 us
+====================  ============  ======  ======  ======  ======  ======================
+nominal               -0.1          0.33    0.040   0.012   0.007   1.43 us
+sample 1              +3.2          0.22    0.024   0.007   0.005   1.36 us
+sample 2              -6.1          0.71    0.133   0.045   0.027   1.79 us
+sample 3              -3.9          0.52    0.080   0.025   0.014   1.61 us
+sample 4              +3.6          0.21    0.023   0.007   0.005   1.36 us
+sample 5              +1.2          0.30    0.035   0.010   0.006   1.41 us
+-10.2 mV on sense     -10.3         1.16    0.31    0.134   0.088   2.28 us
+====================  ============  ======  ======  ======  ======  ======================
+
+The charge error is close to the lag 0.19 us after the edge. A wait of 10 us (``inject_wait``) leaves about
+0.12 LSB for the pixel at -3.9 sigma, half the row, and 0.01 LSB for the nominal pixel. A wait of 8 us would
+leave 0.29 LSB there. The datasheet's rule becomes 10 us after ``busy`` falls.
+
+Settling record
+~~~~~~~~~~~~~~~
+
+With the 10 us wait and ``reltol=3e-4`` every run holds the rows with a wide margin (``signoff sim
+signoff/aboline.toml settle --corner C --samples 0 -j 1`` for tt and slow_cold, and ``signoff sim
+signoff/aboline.toml settle --corner fast_hot --samples 2 -j 1`` for fast_hot and its samples). The figures
+are in LSB of the pixel's own charge, whose LSB is given in aC.
+
+=====================  =========  ========  =========  ========  ===========  ==========================
+Run                    LSB (aC)   255 to 0  0 to 64    64 to 0   Worst        CPU
+=====================  =========  ========  =========  ========  ===========  ==========================
+tt                     19.49      -0.0058   -0.0056    0.0023    0.0058       285 s
+slow_cold              25.59      -0.0046   -0.0154    0.0016    0.0154       315 s
+fast_hot               14.32      0.0099    -0.0059    0.0086    0.0099       1,298 s for the three
+fast_hot sample 1      14.05      0.0049    -0.0088    0.0048    0.0088       fast_hot runs
+fast_hot sample 2      14.03      0.0372    -0.0048    0.0384    0.0384
+=====================  =========  ========  =========  ========  ===========  ==========================
+
+Sample 2 has an offset of -6.1 mV (-2.3 sigma at fast_hot), and its lag of 0.71 LSB at 5 us would have missed
+the row by about 0.4 LSB at the old wait, so the two samples are enough to catch a wait that is too short. The
+0 to 64 figures and all figures under about 0.02 LSB are within the solver's noise at this tolerance.
+
+The bench costs more than its aim of about 15 CPU minutes in CI. These five runs took 1,898 s of CPU (32
+minutes) with the machine's load near 3, and a run took 233 s when the machine was quieter, about 19 minutes
+for the five. The edge's DAC array of 1,020 kit devices takes 19 s of the 27 s of expansion and over 90% of
+the transient's load time (a copy of the deck without the array ran its transient 11 times faster). Each clock
+costs about 31 time points, because every event of the XSPICE decoder forces an analog step and each
+breakpoint restarts the step at a tenth of the gap to the next one. The three sequences take 383 clocks, so a
+run holds about 15,000 points whatever the wait, and a longer step limit saves nothing. Device bypass is no
+way out, since it found a false operating point. The row therefore holds two mismatch samples, the fewest that
+still include a pixel with a negative offset.
