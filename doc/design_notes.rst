@@ -907,7 +907,8 @@ and carries this pixel's current alone, 3,120 Ohm in all on each rail. Each tap 
 row of pixels that all draw what this one draws, at every instant of the settling. The bench prints the far
 ground rise at code 255 before the first edge and at code 0 in the held run: 39.7 and 11.8 mV at tt, 39.2 and
 11.7 mV at slow_cold, 40.2 and 12.0 mV at fast_hot. The design values in ``benches/parts/design.spice`` are
-41.6 and 10.6 mV. The code-0 value predates the doubled pedestal, which adds about 1.2 mV.
+41.6 and 11.8 mV, the code-0 value raised from 10.6 mV for the doubled pedestal, which the ``loop`` bench
+uses for the far pixel at code 0 (72.4 deg at fast_hot after the change).
 
 The charge is read 190 ns after the edge, because a photon-counting front end shapes in about 100 ns, and a
 later window lets the pixel settle during the window itself. The held pixel's charge rings by about 0.3 LSB

@@ -8,7 +8,7 @@
 .param code_steps = {255 + pedestal_units}
 
 * Far-pixel row drop on ground and on supply alike, at codes 0 and 255
-.param far_drop_zero = 10.6m
+.param far_drop_zero = 11.8m
 .param far_drop_full = 41.6m
 
 * Wait from busy falling to the next inject edge
