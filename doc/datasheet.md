@@ -126,8 +126,11 @@ jump from code 0 to 255 puts in about 11 LSB at tt, over its 255 steps), and the
 clock periods, so the charge in any one 50 ns clock period of a code change is at most 0.02 LSB.
 
 - Load a new code with `load` high for one clock. A new load replaces the target, even while the code moves.
-- Wait until `busy` is low, then 5 us more before the next inject edge. The far pixel settles with a time
-  constant near 1 us.
+- Wait until `busy` is low, then 10 us more before the next inject edge. After a downward change the pixel
+  lags the register by about 20 LSB when `busy` falls, and at code 0 its loop settles with a time constant
+  near 1.4 us at fast_hot, up to 2.3 us in a pixel whose offset is 3.9 sigma negative. The 10 us leave about
+  0.01 LSB in a typical pixel and 0.12 LSB in that slow one, where 8 us would leave 0.29 LSB. The `settle`
+  bench holds the charge after this wait within 0.25 LSB of a pixel held at the target from the start.
 - Load a new gain with the same `load`. The register steps the code down to 0, changes the gain select there,
   and steps up to the target, because the gain select switches the unit current of every cell at once.
 - Change `mask` only while `inject` is low. A masked pixel parks its current in the dummy and injects at most
