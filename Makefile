@@ -13,7 +13,7 @@ GENERATED := cells/code_decoder.spice cells/dac_array.spice \
 	benches/parts/row_inl_netlist.spice benches/parts/code_sequence.spice
 
 .PHONY: setup netlists decoder dac-array row-netlists code-sequence check-generated test row logic-test flow datasheet-plots signoff \
-	layout layout-picture crossings lowgain-inl clean
+	layout layout-picture crossings lowgain-inl inl-reference clean
 
 # Python tools for scripts and tests
 $(VENV)/.done: requirements.txt
@@ -88,6 +88,19 @@ LOWGAIN := lowgain/lowgain.toml
 lowgain-inl: netlists layout
 	signoff sim $(LOWGAIN) inl --corner lowgain_fast_hot -j 2 --out build/lowgain >build/lowgain_inl.log 2>&1; \
 		status=$$?; cat build/lowgain_inl.log; exit $$status
+
+# Far-pixel INL against its solver reference, samples 1 and 2 at fast_hot, outside CI
+INL_REFERENCE := inl_reference/inl_reference.toml
+
+inl-reference: setup netlists layout
+	signoff sim $(INL_REFERENCE) inl --corner fast_hot --samples 2 -j 2 --out build/inl_bench >build/inl_bench.log 2>&1; \
+		status=$$?; cat build/inl_bench.log; exit $$status
+	signoff sim $(INL_REFERENCE) inl_reference --samples 2 -j 2 --out build/inl_reference >build/inl_reference.log 2>&1; \
+		status=$$?; cat build/inl_reference.log; exit $$status
+	status=0; for sample in 1 2; do \
+		$(PYTHON) scripts/inl_compare.py build/inl_bench/spec/inl/fast_hot_sample_$$sample \
+			build/inl_reference/spec/inl_reference/reference_fast_hot_sample_$$sample || status=1; \
+	done; exit $$status
 
 # Short benches at the crossings of the ranges, outside CI
 crossings: netlists layout

@@ -2,6 +2,12 @@
 .include benches/parts/row_inl_netlist.spice
 .include benches/parts/row_stimulus.spice
 
+* solver settings, the bench's own or the reference's
+* A corner may set solver_reference to 1 for the reference run of a sample (make inl-reference).
+.param solver_reference = 0
+.param max_step = {solver_reference > 0 ? 1u : 2u}
+.csparam solver_reference = {solver_reference}
+
 * code staircase, one code every 5 us, 1 kOhm and 1 ns edges
 * Each bit is a pulse train, so code k holds from 20 us + (k - 0.5) x 5 us for 5 us.
 * Code 0 holds for 22.5 us, because the operating point that starts the run can come out unsettled
@@ -23,27 +29,42 @@ rbit6 bit6 code6 1k
 vbit7 bit7 0 pulse(0 {vdd} 0.0006575 1n 1n 0.000639999 0.00128)
 rbit7 bit7 code7 1k
 
+* one transient over every code
+* The control section starts this card with run, because a tran command there builds a job of its own
+* that drops the minbreak option.
+.tran 10n 1.2975m 0 {max_step}
+
 .control
 option noinit
 save v(code) v(sense) v(xfar.src) v(grow_64) v(hg)
 
 * hold inject low and step through every code in one transient
 * Under the sign-off's HSPICE mode a .dc sweep restarts the operating-point search at every point,
-* about 6 s a point on this row, so the codes are stepped in time instead. Each code change costs
-* about 40 time points whatever the dwell, so the time goes into KLU, device bypass and a row with
-* merged stand-ins.
+* about 6 s a point on this row, so the codes are stepped in time instead.
 alter @vinject[pulse] = [ 0 0 1 1n 1n 1 2 ]
-option klu bypass=1
-tran 10n 1.2975m 0 1u
+
+* choose the solver settings
+* Device bypass stays off, because a bypassed device keeps its last current to within reltol, about
+* 0.27 LSB of the far pixel's 265. The bench merges the decoder's breakpoints within 5 ns (minbreak),
+* so one step spans each code change, damps the trapezoidal ringing of that step (xmu 0.45) and keeps
+* trtol at 7, where XSPICE devices would cut it to 1 (xtrtol). The reference keeps every breakpoint,
+* the plain trapezoidal rule and a 1 us step limit, at reltol 1e-5.
+if solver_reference > 0
+  option klu bypass=0 reltol=1e-5
+else
+  option klu bypass=0 minbreak=5n xmu=0.45
+  set xtrtol=7
+end
+run
 
 * sample each code at the end of its step
-* The far pixel settles with a time constant near 1 us, so a sample at the middle of the step sits
-* 0.1 LSB short of its final value, and more after a major carry. The end of the step is 0.005 LSB short.
+* The far pixel settles with a time constant near 1 us, so each code is read as late as it holds. The
+* end of the step is a time point (a corner of the bits' pulses), so no sample is interpolated.
 let far_volts = vector(256)
 let code_volts = vector(256)
 let index = 0
 while index < 256
-  let sample_time = index * 5u + 22.25u
+  let sample_time = index * 5u + 22.5u
   meas tran far_now find v(xfar.src) at=$&sample_time
   meas tran ground_now find v(grow_64) at=$&sample_time
   meas tran code_now find v(code) at=$&sample_time
@@ -89,6 +110,14 @@ echo "far_inl_lsb = $&far_inl_lsb"
 if slope <= 0
   echo "Error: the far pixel's current does not rise with the code"
 end
+
+* take the DNL of every code step against the same fit
+let far_steps = far_volts[1,255] - far_volts[0,254]
+let far_dnl = far_steps / slope - 1
+let far_dnl_rms_lsb = sqrt(mean(far_dnl * far_dnl))
+let far_dnl_worst_lsb = vecmax(abs(far_dnl))
+echo "far_dnl_rms_lsb = $&far_dnl_rms_lsb"
+echo "far_dnl_worst_lsb = $&far_dnl_worst_lsb"
 
 * write every code's voltages into the run folder
 * The code vectors are shorter than the time scale, so they are given their own scale before wrdata.
