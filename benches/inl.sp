@@ -45,33 +45,67 @@ alter @vinject[pulse] = [ 0 0 1 1n 1n 1 2 ]
 
 * choose the solver settings
 * Device bypass stays off, because a bypassed device keeps its last current to within reltol, about
-* 0.27 LSB of the far pixel's 265. The bench merges the decoder's breakpoints within 5 ns (minbreak),
+* 0.27 LSB of the far pixel's 265. The bench merges the decoder's breakpoints within 2 ns (minbreak),
 * so one step spans each code change, damps the trapezoidal ringing of that step (xmu 0.45) and keeps
 * trtol at 7, where XSPICE devices would cut it to 1 (xtrtol). The reference keeps every breakpoint,
 * the plain trapezoidal rule and a 1 us step limit, at reltol 1e-5.
 if solver_reference > 0
   option klu bypass=0 reltol=1e-5
 else
-  option klu bypass=0 minbreak=5n xmu=0.45
+  option klu bypass=0 minbreak=2n xmu=0.45
   set xtrtol=7
 end
-run
 
-* sample each code at the end of its step
-* The far pixel settles with a time constant near 1 us, so each code is read as late as it holds. The
-* end of the step is a time point (a corner of the bits' pulses), so no sample is interpolated.
-let far_volts = vector(256)
-let code_volts = vector(256)
-let index = 0
-while index < 256
-  let sample_time = index * 5u + 22.5u
-  meas tran far_now find v(xfar.src) at=$&sample_time
-  meas tran ground_now find v(grow_64) at=$&sample_time
-  meas tran code_now find v(code) at=$&sample_time
-  meas tran sense_now find v(sense) at=$&sample_time
-  let far_volts[index] = far_now - ground_now
-  let code_volts[index] = code_now - sense_now
-  let index = index + 1
+* run, and run once more with trtol 6 if a code arrived late
+* A time point that lands within minbreak before a code's step drops that step's breakpoint, and the
+* decoder then sees the new code only at the next time point, up to 2 us late. Rare as this is, the
+* run is checked, and a tighter trtol moves every time point.
+repeat 2
+  run
+
+  * sample each code 10 ns before the end of its step
+  * The far pixel settles with a time constant near 1 us, so each code is read as late as it holds.
+  * The end of the step is a time point (a corner of the bits' pulses), so the sample rests almost
+  * wholly on it. The offset keeps code 255's sample inside the run, where a failed measure would
+  * keep code 254's value, and is 10 ns because $& passes the time with six digits.
+  let far_volts = vector(256)
+  let code_volts = vector(256)
+  let code_line = vector(256)
+  let index = 0
+  while index < 256
+    let sample_time = index * 5u + 22.5u - 10n
+    meas tran far_now find v(xfar.src) at=$&sample_time
+    meas tran ground_now find v(grow_64) at=$&sample_time
+    meas tran code_now find v(code) at=$&sample_time
+    meas tran sense_now find v(sense) at=$&sample_time
+    let far_volts[index] = far_now - ground_now
+    let code_volts[index] = code_now - sense_now
+    let code_line[index] = code_now
+    let index = index + 1
+  end
+
+  * check that the code line took every code within 0.5 us of its step
+  let late_codes = 0
+  let index = 1
+  while index < 256
+    let check_time = index * 5u + 18u
+    meas tran code_soon find v(code) at=$&check_time
+    let arrival = (code_soon - code_line[index - 1]) / (code_line[index] - code_line[index - 1])
+    if arrival < 0.5
+      let late_codes = late_codes + 1
+    end
+    let index = index + 1
+  end
+  if late_codes = 0
+    break
+  end
+  echo "inl: $&late_codes codes arrived more than 0.5 us late, so the run is repeated with trtol 6"
+  if solver_reference = 0
+    set xtrtol=6
+  end
+end
+if late_codes > 0
+  echo "Error: $&late_codes codes arrived more than 0.5 us after their steps"
 end
 let codes = vector(256)
 
