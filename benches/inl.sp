@@ -46,17 +46,17 @@ alter @vinject[pulse] = [ 0 0 1 1n 1n 1 2 ]
 * choose the solver settings
 * Device bypass stays off, because a bypassed device keeps its last current to within reltol, about
 * 0.27 LSB of the far pixel's 265. The bench merges the decoder's breakpoints within 2 ns (minbreak),
-* so one step spans each code change, damps the trapezoidal ringing of that step (xmu 0.45) and keeps
-* trtol at 7, where XSPICE devices would cut it to 1 (xtrtol). The reference keeps every breakpoint,
+* so one step spans each code change, damps the trapezoidal ringing of that step (xmu 0.45) and sets
+* trtol to 10, where XSPICE devices would cut it to 1 (xtrtol). The reference keeps every breakpoint,
 * the plain trapezoidal rule and a 1 us step limit, at reltol 1e-5.
 if solver_reference > 0
   option klu bypass=0 reltol=1e-5
 else
   option klu bypass=0 minbreak=2n xmu=0.45
-  set xtrtol=7
+  set xtrtol=10
 end
 
-* run, and run once more with trtol 6 if a code arrived late
+* run, and run once more with trtol 7 if a code arrived late
 * A time point that lands within minbreak before a code's step drops that step's breakpoint, and the
 * decoder then sees the new code only at the next time point, up to 2 us late. Rare as this is, the
 * run is checked, and a tighter trtol moves every time point.
@@ -99,9 +99,9 @@ repeat 2
   if late_codes = 0
     break
   end
-  echo "inl: $&late_codes codes arrived more than 0.5 us late, so the run is repeated with trtol 6"
+  echo "inl: $&late_codes codes arrived more than 0.5 us late, so the run is repeated with trtol 7"
   if solver_reference = 0
-    set xtrtol=6
+    set xtrtol=7
   end
 end
 if late_codes > 0
