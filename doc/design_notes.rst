@@ -101,7 +101,8 @@ KLU, reltol 2e-4, no bypass        none        over 10 (time-out)
 The bench keeps the default tolerance, because the tighter ones double the longest run of the sign-off,
 which already misses its time budget. Its INL figures therefore carry up to about 0.3 LSB of solver noise on
 top of the circuit's own, so they overstate the INL. The binding row of 1 LSB holds with that noise. The
-stretch row of 0.5 LSB, missed by one sample at fast_hot, would likely hold at a tighter tolerance.
+stretch row of 0.5 LSB, missed by one sample at fast_hot, would likely hold at a tighter tolerance. The
+cause and the bench's present settings are in INL measurement error and run time below.
 
 Unit-cell spread
 ----------------
@@ -375,9 +376,9 @@ Measured on this machine, one ngspice thread a run, with the drawn pixel from it
    * - ``row``, one corner, KLU
      - 1,494
      - 114 s at tt (about 20 s of it expanding the kit devices)
-   * - ``inl``, one sample, KLU, bypass and merged stand-ins
+   * - ``inl``, one sample, KLU, merged stand-ins and breakpoints, no bypass
      - 1,254
-     - 4.9 min at fast_hot
+     - 1.1 min at slow_cold and fast_hot
    * - ``model``, one corner
      - up to 1,494 a deck
      - 2 to 3.5 min
@@ -656,3 +657,298 @@ code 255 with a pedestal of 20 LSB.
 The worst sample is sample 3 at 0.483 LSB, under the 1 LSB binding limit and 0.017 LSB under the 0.5 LSB
 stretch, so no sample misses either. The run took 3,900 s of CPU (65 CPU minutes, 6.5 a sample) and 33 minutes
 on two cores while other jobs shared the machine.
+
+INL measurement error and run time
+----------------------------------
+
+The ``inl`` bench runs the row with merged stand-ins through all 256 codes in one transient. Code 0 holds for
+22.5 us and every later code for 5 us, and each code is read 10 ns before its step ends, so that the sample
+rests on the time point at the corner of the bits' pulses. The bench prints the far pixel's INL
+(``far_inl_lsb``) and the rms and worst of its DNL (``far_dnl_rms_lsb``, ``far_dnl_worst_lsb``) against the
+same least-squares line, and writes every code's far and edge voltages to ``inl_codes.dat`` in the columns
+that ``scripts/datasheet_plots.py`` reads. Its solver settings, and those of the reference run that checks
+them, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Bench
+     - Reference
+   * - Device bypass
+     - off
+     - off
+   * - reltol
+     - 1e-3 (the default)
+     - 1e-5
+   * - Integration
+     - trapezoidal with xmu 0.45
+     - trapezoidal (xmu 0.5)
+   * - Breakpoints
+     - merged within 2 ns (minbreak)
+     - all
+   * - trtol
+     - 10 (``set xtrtol=10``)
+     - 1, as ngspice sets it when XSPICE devices are present
+   * - Step limit
+     - 2 us
+     - 1 us
+
+The reference is the same deck with the corner parameter ``solver_reference`` at 1. ``make inl-reference``
+runs samples 1 and 2 at fast_hot both ways through ``inl_reference/inl_reference.toml`` and compares each pair
+with ``scripts/inl_compare.py``. The script fits each run's far and edge voltages with lines of their own,
+prints the INL and DNL rms of both runs and the largest code-by-code difference of their INL, and exits
+non-zero when the far pixel's difference exceeds 0.02 LSB.
+
+Measurement error
+~~~~~~~~~~~~~~~~~
+
+The fast_hot rows below are the output of ``make inl-reference`` (1,806 CPU seconds, 15 minutes on two cores,
+of which the references took about 13 minutes each on a loaded machine). The slow_cold rows compare the
+sign-off's own run folders of ``signoff sim signoff/aboline.toml inl --samples 10 -j 2`` with the same decks
+run by hand with ``solver_reference`` set to 1 (594 and 619 CPU seconds). Sample 2 at slow_cold is the one
+whose start needed gmin stepping (see INL start above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - INL, bench (LSB)
+     - INL, reference (LSB)
+     - DNL rms, bench (LSB)
+     - DNL rms, reference (LSB)
+     - Worst difference (LSB)
+   * - fast_hot 1
+     - 0.0905
+     - 0.0898
+     - 0.0076
+     - 0.0076
+     - 0.0026 at code 2
+   * - fast_hot 2
+     - 0.0433
+     - 0.0433
+     - 0.0079
+     - 0.0077
+     - 0.0062 at code 1
+   * - slow_cold 1
+     - 0.0856
+     - 0.0851
+     - 0.0083
+     - 0.0083
+     - 0.0044 at code 8
+   * - slow_cold 2
+     - 0.0493
+     - 0.0494
+     - 0.0082
+     - 0.0082
+     - 0.0049 at code 15
+
+The jitter in the earlier INL records was device bypass. A bypassed device keeps its last current to within
+reltol, 0.1% or about 0.27 LSB of the far pixel's 265 LSB of degeneration voltage. With bypass, as the bench
+stood at the pedestal change, sample 1 at fast_hot read 0.304 LSB where its reference reads 0.090 LSB, with a
+worst difference of 0.266 LSB at code 182 and a DNL of 0.068 LSB rms against 0.0076. With bypass off at the
+default reltol the same deck came within 0.0030 LSB of the reference at every code (code 22) and read
+0.088 LSB, so the bench needs bypass off and no tighter reltol. These two runs were made by hand on a copy of
+the sign-off's run-folder deck of fast_hot sample 1, as were the trials below. The DNL of about 0.008 LSB rms
+is what the unit cells' 0.8% spread predicts.
+
+The reference has a settling error of its own, which no comparison with it shows. The bypass-off deck with a
+10 us dwell read codes 1 to 5 between 0.012 and 0.018 LSB higher than with 5 us, because the far pixel settles
+with a time constant near 1 us at the low codes, and its INL differed from the 5 us reference by up to
+0.016 LSB. Code 0 holds from the operating point and carries none of it.
+
+Run time
+~~~~~~~~
+
+The bench as it stood spent about 43 time points on each code. The pulse corners and the decoder's events,
+about 0.1 ns apart, are permanent breakpoints, and after each one ngspice cuts the next step to a tenth of the
+last, so the step fell to about 10 ps and then took some 17 doublings to regain the 1 us limit. Merging
+breakpoints within 2 ns lets one step of about 0.2 us span each code change, after which the step grows to
+2 us within the dwell. Each code now takes about 7 time points. The trials were run by hand on the fast_hot
+sample 1 deck, one ngspice each, and compared with its reference from ``make inl-reference``. Their CPU times
+shift by up to a factor of two with the load that other jobs put on the machine, so the count of time points
+is the firmer measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Time points
+     - CPU seconds
+     - Worst difference (LSB)
+     - Kept
+   * - bypass on, as the bench stood
+     - 11,016
+     - 172
+     - 0.266
+     - no
+   * - bypass off
+     - 10,817
+     - 263
+     - 0.0030
+     - yes
+   * - Gear, minbreak 5 ns, trtol 7, 1 us limit
+     - 2,850
+     - 81
+     - 0.0156
+     - no
+   * - the same with a 5 us limit
+     - 2,094
+     - 78
+     - 0.041
+     - no
+   * - trapezoidal with xmu 0.45, minbreak 5 ns, trtol 7, 1 us limit
+     - 2,587
+     - 95
+     - 0.0025
+     - yes
+   * - the same with a 2 us limit
+     - 2,067
+     - 99
+     - 0.0032
+     - yes
+   * - the same with trtol 10
+     - 1,818
+     - 69
+     - 0.0026
+     - yes
+   * - the same with trtol 20
+     - 1,812
+     - 69
+     - 0.0046
+     - no
+   * - trtol 7 and a 3 us limit
+     - 1,902
+     - 48
+     - 0.0122
+     - no
+   * - trtol 7 and a 4 us dwell
+     - 1,936
+     - 71
+     - 0.38, then 0.035
+     - no
+   * - a breakpoint 1 us or 2 us before each step
+     - 3,340 and 2,963
+     - 97 and 91
+     - 0.0064 and 0.0074
+     - no
+   * - an RC of 1 kOhm and 20 pF or 1 nF driven by bit 0
+     - 4,691 and 3,400
+     - 125 and 108
+     - 0.0068 and 0.0060
+     - no
+
+The guard breakpoints and the RC driven by bit 0 were tried so that every step would keep its breakpoint (see
+the failures below), and each cost more than the check that the bench now makes.
+
+Short runs of the first eight codes settled the rest. Trapezoidal steps without damping left the code line
+ringing by about 10 uV from one time point to the next, and the far pixel's samples scattered by up to
+0.01 LSB. With xmu 0.4 they read 0.005 LSB low, and with xmu 0.45 they stayed within 0.002 LSB. Gear read the
+low codes a smooth 0.02 LSB high even with every breakpoint kept, since its 1 us steps damp the far pixel's
+slow tail, and code 0, which carries no tail, then stood out. A trtol of 1 in place of 7 took 494 Newton
+iterations where 7 took 384, with no gain in accuracy. A minbreak of 2, 3 or 5 ns gave 99 time points and of
+1 ns 122. With trtol 10 the four samples compared in the table above differ from their references by at most
+0.0062 LSB, against 0.0060 LSB with trtol 7, for 12% fewer time points, while trtol 20 gained no more.
+
+Run at the same time by hand from the two sign-off run folders' decks, fast_hot sample 1 of the bench as it
+stood took 232 CPU seconds and the present bench 75, a third. Two earlier pairs, with trtol 7, gave 172
+against 65 and 144 against 63 seconds.
+
+Failures
+~~~~~~~~
+
+- ``option minbreak`` in the control section did nothing, because a ``tran`` command there builds a job of
+  its own that copies every option but minbreak. The deck now holds a ``.tran`` card and starts it with
+  ``run``.
+- The 4 us dwell trial differed from the reference by 0.38 LSB at code 246. A time point had landed 3.3 ns
+  before a step, within minbreak, and ngspice dropped the step's breakpoint, so the decoder saw codes 245
+  and 246 only at the next time points, about 2 us late. The bench now checks that the code line has taken
+  every code 0.5 us after its step, and otherwise runs once more with trtol 7, which moves every time point.
+  The same trial with the check, at a minbreak of 5 ns, ran twice and then read 0.086 LSB, and its remaining
+  difference of 0.035 LSB comes from the shorter dwell. No run with the 5 us dwell has needed the second
+  run, and in the runs examined the last time point before a step lands 0.09 to 0.6 us ahead of it.
+- In the same trial code 255 differed by 1.0 LSB. Its sample at 1.0425 ms failed as out of the run's
+  interval, because ``$&`` passes the time with six digits and so rounded away a 1 ns offset, and a failed
+  measure keeps its last value, so code 255 read as code 254. The offset is 10 ns.
+- The first slow_cold trials used a deck made from the fast_hot one by changing its header, and ran at
+  1.98 V, because signoff appends the corner's parameters after the deck and the last ``.param vdd`` wins.
+  The slow_cold references above were run from the sign-off's own slow_cold decks.
+
+Sign-off samples
+~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/aboline.toml inl --samples 10 -j 2`` runs the 20 samples of the far_inl rows in
+1,344 CPU seconds, 1.12 CPU minutes a sample with the sign-off's own work, and in 11.4 minutes on two cores.
+No sample needed its second run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - slow_cold INL (LSB)
+     - slow_cold DNL rms (LSB)
+     - fast_hot INL (LSB)
+     - fast_hot DNL rms (LSB)
+   * - 1
+     - 0.086
+     - 0.0083
+     - 0.091
+     - 0.0076
+   * - 2
+     - 0.049
+     - 0.0082
+     - 0.043
+     - 0.0079
+   * - 3
+     - 0.077
+     - 0.0078
+     - 0.081
+     - 0.0073
+   * - 4
+     - 0.078
+     - 0.0078
+     - 0.098
+     - 0.0072
+   * - 5
+     - 0.135
+     - 0.0087
+     - 0.128
+     - 0.0081
+   * - 6
+     - 0.061
+     - 0.0076
+     - 0.074
+     - 0.0071
+   * - 7
+     - 0.077
+     - 0.0080
+     - 0.089
+     - 0.0088
+   * - 8
+     - 0.080
+     - 0.0083
+     - 0.070
+     - 0.0080
+   * - 9
+     - 0.063
+     - 0.0084
+     - 0.105
+     - 0.0079
+   * - 10
+     - 0.084
+     - 0.0079
+     - 0.074
+     - 0.0073
+
+The worst INL is 0.135 LSB at slow_cold and 0.128 LSB at fast_hot, both in sample 5. The largest single DNL is
+the first step of fast_hot sample 7 (-0.082 LSB), where code 1 is still settling while code 0 has held from
+the operating point.
+
+The 20 samples took about 115 of CI's CPU minutes and now take about 23. One sample meets the 2-minute budget
+in these runs. The bench as it stood took 4.1 CPU minutes a sample here (``signoff sim signoff/aboline.toml
+inl --corner fast_hot --samples 2 -j 1``, 497 CPU seconds) against 4.9 to 5.6 in CI, so under CI's load one
+sample may take about 1.4 CPU minutes.
+
+``signoff sim lowgain/lowgain.toml inl --corner lowgain_fast_hot --samples 2 -j 2`` reads 0.117 and 0.060 LSB
+of INL at low gain with 0.010 LSB rms of DNL, in 113 CPU seconds, so ``make lowgain-inl`` runs the same bench
+as before.
