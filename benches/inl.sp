@@ -2,6 +2,12 @@
 .include benches/parts/row_inl_netlist.spice
 .include benches/parts/row_stimulus.spice
 
+* solver settings, the bench's own or the reference's
+* A corner may set solver_reference to 1 for the reference run of a sample (make inl-reference).
+.param solver_reference = 0
+.param max_step = {solver_reference > 0 ? 1u : 2u}
+.csparam solver_reference = {solver_reference}
+
 * code staircase, one code every 5 us, 1 kOhm and 1 ns edges
 * Each bit is a pulse train, so code k holds from 20 us + (k - 0.5) x 5 us for 5 us.
 * Code 0 holds for 22.5 us, because the operating point that starts the run can come out unsettled
@@ -23,34 +29,83 @@ rbit6 bit6 code6 1k
 vbit7 bit7 0 pulse(0 {vdd} 0.0006575 1n 1n 0.000639999 0.00128)
 rbit7 bit7 code7 1k
 
+* one transient over every code
+* The control section starts this card with run, because a tran command there builds a job of its own
+* that drops the minbreak option.
+.tran 10n 1.2975m 0 {max_step}
+
 .control
 option noinit
 save v(code) v(sense) v(xfar.src) v(grow_64) v(hg)
 
 * hold inject low and step through every code in one transient
 * Under the sign-off's HSPICE mode a .dc sweep restarts the operating-point search at every point,
-* about 6 s a point on this row, so the codes are stepped in time instead. Each code change costs
-* about 40 time points whatever the dwell, so the time goes into KLU, device bypass and a row with
-* merged stand-ins.
+* about 6 s a point on this row, so the codes are stepped in time instead.
 alter @vinject[pulse] = [ 0 0 1 1n 1n 1 2 ]
-option klu bypass=1
-tran 10n 1.2975m 0 1u
 
-* sample each code at the end of its step
-* The far pixel settles with a time constant near 1 us, so a sample at the middle of the step sits
-* 0.1 LSB short of its final value, and more after a major carry. The end of the step is 0.005 LSB short.
-let far_volts = vector(256)
-let code_volts = vector(256)
-let index = 0
-while index < 256
-  let sample_time = index * 5u + 22.25u
-  meas tran far_now find v(xfar.src) at=$&sample_time
-  meas tran ground_now find v(grow_64) at=$&sample_time
-  meas tran code_now find v(code) at=$&sample_time
-  meas tran sense_now find v(sense) at=$&sample_time
-  let far_volts[index] = far_now - ground_now
-  let code_volts[index] = code_now - sense_now
-  let index = index + 1
+* choose the solver settings
+* Device bypass stays off, because a bypassed device keeps its last current to within reltol, about
+* 0.27 LSB of the far pixel's 265. The bench merges the decoder's breakpoints within 2 ns (minbreak),
+* so one step spans each code change, damps the trapezoidal ringing of that step (xmu 0.45) and sets
+* trtol to 10, where XSPICE devices would cut it to 1 (xtrtol). The reference keeps every breakpoint,
+* the plain trapezoidal rule and a 1 us step limit, at reltol 1e-5.
+if solver_reference > 0
+  option klu bypass=0 reltol=1e-5
+else
+  option klu bypass=0 minbreak=2n xmu=0.45
+  set xtrtol=10
+end
+
+* run, and run once more with trtol 7 if a code arrived late
+* A time point that lands within minbreak before a code's step drops that step's breakpoint, and the
+* decoder then sees the new code only at the next time point, up to 2 us late. Rare as this is, the
+* run is checked, and a tighter trtol moves every time point.
+repeat 2
+  run
+
+  * sample each code 10 ns before the end of its step
+  * The far pixel settles with a time constant near 1 us, so each code is read as late as it holds.
+  * The end of the step is a time point (a corner of the bits' pulses), so the sample rests almost
+  * wholly on it. The offset keeps code 255's sample inside the run, where a failed measure would
+  * keep code 254's value, and is 10 ns because $& passes the time with six digits.
+  let far_volts = vector(256)
+  let code_volts = vector(256)
+  let code_line = vector(256)
+  let index = 0
+  while index < 256
+    let sample_time = index * 5u + 22.5u - 10n
+    meas tran far_now find v(xfar.src) at=$&sample_time
+    meas tran ground_now find v(grow_64) at=$&sample_time
+    meas tran code_now find v(code) at=$&sample_time
+    meas tran sense_now find v(sense) at=$&sample_time
+    let far_volts[index] = far_now - ground_now
+    let code_volts[index] = code_now - sense_now
+    let code_line[index] = code_now
+    let index = index + 1
+  end
+
+  * check that the code line took every code within 0.5 us of its step
+  let late_codes = 0
+  let index = 1
+  while index < 256
+    let check_time = index * 5u + 18u
+    meas tran code_soon find v(code) at=$&check_time
+    let arrival = (code_soon - code_line[index - 1]) / (code_line[index] - code_line[index - 1])
+    if arrival < 0.5
+      let late_codes = late_codes + 1
+    end
+    let index = index + 1
+  end
+  if late_codes = 0
+    break
+  end
+  echo "inl: $&late_codes codes arrived more than 0.5 us late, so the run is repeated with trtol 7"
+  if solver_reference = 0
+    set xtrtol=7
+  end
+end
+if late_codes > 0
+  echo "Error: $&late_codes codes arrived more than 0.5 us after their steps"
 end
 let codes = vector(256)
 
@@ -89,6 +144,14 @@ echo "far_inl_lsb = $&far_inl_lsb"
 if slope <= 0
   echo "Error: the far pixel's current does not rise with the code"
 end
+
+* take the DNL of every code step against the same fit
+let far_steps = far_volts[1,255] - far_volts[0,254]
+let far_dnl = far_steps / slope - 1
+let far_dnl_rms_lsb = sqrt(mean(far_dnl * far_dnl))
+let far_dnl_worst_lsb = vecmax(abs(far_dnl))
+echo "far_dnl_rms_lsb = $&far_dnl_rms_lsb"
+echo "far_dnl_worst_lsb = $&far_dnl_worst_lsb"
 
 * write every code's voltages into the run folder
 * The code vectors are shorter than the time scale, so they are given their own scale before wrdata.
