@@ -891,7 +891,7 @@ the edge to 190 ns after it. Two more transients of the same run hold the same p
 operating point and inject once, and the pixel's own LSB is the difference of these two charges over 64. The
 bench prints each sequence's charge against the held pixel in LSB (``settle_255_to_0_lsb``,
 ``settle_0_to_64_lsb``, ``settle_64_to_0_lsb``) and the largest size of the three as ``settle_error_lsb``,
-which the project's rows settle_error (every corner) and settle_error_samples (two mismatch samples at
+which the project's rows settle_error (every corner) and settle_error_samples (five mismatch samples at
 fast_hot) hold at 0.25 LSB. It also prints the pass source against the held pixel once a microsecond after
 ``busy`` falls.
 
@@ -1012,8 +1012,9 @@ the transient's load time (a copy of the deck without the array ran its transien
 costs about 31 time points, because every event of the XSPICE decoder forces an analog step and each
 breakpoint restarts the step at a tenth of the gap to the next one. The three sequences take 383 clocks, so a
 run holds about 15,000 points whatever the wait, and a longer step limit saves nothing. Device bypass is no
-way out, since it found a false operating point. The row therefore holds two mismatch samples, the fewest that
-still include a pixel with a negative offset.
+way out, since it found a false operating point. Two mismatch samples are the fewest that still include a pixel
+with a negative offset. Once the ``inl`` bench fell from about 115 to about 25 CPU minutes in CI (see INL
+measurement error and run time below), the row took five samples, which the sign-off's seeds 1 to 5 give.
 
 INL measurement error and run time
 ----------------------------------

@@ -199,6 +199,32 @@ and the per-code INL records of a clean-clone CI run.
      - The project's row pedestal_offset (``offset`` bench, 100 samples at every corner, offset sigma over the
        pedestal at most 0.222); ``make crossings`` runs it at the crossings; the model bench prints the offset
        sigma and the shares of pixels and rows cut off at code 0; model tests of the dead zone
+   * - 18
+     - After a downward code change the documented wait left low codes off. The register ramps at 20 LSB a
+       microsecond and the loop is slowest at code 0, so the pixel lagged about 20 LSB when ``busy`` fell, and
+       5 us later a far pixel stepped from 64 to 0 was 0.51 LSB high at fast_hot, and 1.1 LSB in samples with
+       ordinary negative offsets. No bench stepped the code down and then injected.
+     - high
+     - The wait after ``busy`` is 10 us (``inject_wait``). With the twenty-unit pedestal the lag decays with
+       1.4 us at fast_hot, 2.3 us in a pixel 3.9 sigma slow, so 10 us leaves 0.01 and 0.12 LSB. Approaching
+       the target from below cannot help at code 0, and a faster loop would need the drawn core.
+     - The project's rows settle_error (``settle`` bench: the register's own sequences 255 to 0, 0 to 64 and
+       64 to 0 on the far pixel with the row's lines and drop, inject after the wait, charge against the same
+       pixel held at the target, at most 0.25 LSB at every corner) and settle_error_samples (five samples at
+       fast_hot)
+   * - 19
+     - The far-pixel INL was mostly solver noise. The per-code residuals jittered by about 0.1 LSB with
+       single-code spikes that also showed on the edge's code voltage, and the DNL read 0.05 to 0.06 LSB rms
+       where the unit cells' 0.8% spread gives about 0.008. The cause was device bypass, which holds a device's
+       current to within reltol, about 0.27 LSB of the far pixel's 265.
+     - high
+     - Bypass is off. The bench merges the decoder's breakpoints within 2 ns, damps the trapezoidal step
+       (xmu 0.45), keeps trtol at 10 and checks that every code arrives within 0.5 us of its step. Its worst
+       code-by-code difference from a reltol 1e-5 run of the same sample is 0.006 LSB, and one sample costs
+       about 1.1 CPU minutes against 4.9 before.
+     - far_inl at slow_cold and fast_hot with the DNL rms printed beside it; ``make inl-reference`` (two
+       samples at fast_hot against their reltol 1e-5 reference, at most 0.02 LSB); run times in the design
+       notes
    * - 20
      - Magic counts the metal4 over each MIM top-plate contact as overlap to the metal3 bottom plate, although
        the top plate shields it, because the kit's tech file places the MIM layers after every metal. It adds
