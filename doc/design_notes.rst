@@ -221,9 +221,9 @@ sign-off's DRC or LVS of ``signoff/pixel.toml``:
 - Labels of inner nets landed on via1 and were lost. They now sit on bare metal2.
 
 The extraction adds 0.57 fF from ``inj`` to ``q`` and 73 fF from ``gate`` to the zero node outside the two
-capacitor devices, about 0.093 fF/um2 over each capacitor's area. That looks like metal4 over the metal3
-plate, which the capm plate between them shields, so it is probably counted twice. It is kept. The pixel's
-full-scale charge at tt reads 5.380 fC on the extraction against 5.092 fC on the schematic (``pixel`` bench).
+capacitor devices. Most of it is a count of Magic's, described under MIM count of the extraction below. The
+pixel's full-scale charge at tt reads 5.380 fC on the extraction against 5.092 fC on the schematic (``pixel``
+bench).
 
 Charge amplifier at slow_cold
 -----------------------------
@@ -379,9 +379,15 @@ Measured on this machine, one ngspice thread a run, with the drawn pixel from it
    * - ``inl``, one sample, KLU, merged stand-ins and breakpoints, no bypass
      - 1,254
      - 1.1 min at slow_cold and fast_hot
-   * - ``model``, one corner
+   * - ``model``, one corner, with its ten offset decks
      - up to 1,494 a deck
-     - 2 to 3.5 min
+     - 3.2 to 4.1 min
+   * - ``settle``, one corner or sample, reltol 3e-4
+     - about 1,150
+     - 4 to 6 min, most of it the edge's DAC array
+   * - ``offset``, 100 samples at one corner
+     - 99
+     - 1 CPU minute
    * - ``dac``, one corner
      - 1,052
      - 10 s
@@ -403,9 +409,12 @@ Measured on this machine, one ngspice thread a run, with the drawn pixel from it
    * - ``signoff run signoff/aboline.toml``
      - 
      - 34 minutes wall on 8 cores, 189 CPU minutes
-   * - ``make crossings``
+   * - ``make crossings``, with ``offset``
      - 
-     - 18 minutes wall, 25 CPU minutes
+     - 8.4 minutes wall on 2 cores, 19 CPU minutes
+   * - ``make silicon``
+     - 
+     - 4.7 minutes wall on 2 cores, 9 CPU minutes
 
 Crossings of the ranges
 -----------------------
@@ -1310,3 +1319,123 @@ sample may take about 1.4 CPU minutes.
 ``signoff sim lowgain/lowgain.toml inl --corner lowgain_fast_hot --samples 2 -j 2`` reads 0.117 and 0.060 LSB
 of INL at low gain with 0.010 LSB rms of DNL, in 113 CPU seconds, so ``make lowgain-inl`` runs the same bench
 as before.
+
+MIM count of the extraction
+---------------------------
+
+Magic's SKY130 tech file puts the MIM layers after every metal in its extraction order, so the metal4 that
+covers a capacitor's top-plate contact is counted as overlap and fringe capacitance to the metal3 bottom plate,
+although the top plate lies between them and shields it. ``scripts/mim_overcount.py`` measures the count with
+Magic itself. It draws each capacitor's bottom-plate metal3 and top-plate metal4 alone, from the same procedures
+in ``layout/shapes.tcl`` that ``layout/pixel.tcl`` draws them with, extracts that cell with the sign-off's own
+extraction commands, and reads the capacitance between the two. The MIM layers are left out of that cell, since
+Magic ignores them between the metals anyway.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Extracted beside the device
+     - Magic's count
+     - Left
+   * - injection, 2.09 by 2.09 um, ``inj`` to ``q``
+     - 0.569 fF
+     - 0.422 fF
+     - 0.148 fF, mostly the ``inj`` strap
+   * - compensation, 28 by 28 um, ``gate`` to the zero node
+     - 73.25 fF
+     - 66.96 fF
+     - 6.29 fF
+
+The count holds the area overlap (84.03 aF/um2 over the 1.70 um square of metal4 on the injection capacitor)
+and the fringe of the metal4's edges onto the plate's metal3 margin, which the kit's model already counts in
+its perimeter term. ``make silicon`` extracts the drawn pixel, writes a copy of its netlist with both counts
+removed, and runs the ``row``, ``loop`` and ``noise`` benches on it at every corner through
+``silicon/silicon.toml`` (9 CPU minutes). The sign-off keeps Magic's extraction as it is, and the top plate
+keeps its full contact, since a smaller one would only hide the count and add plate resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Signed off
+     - Count removed
+   * - Far full-scale charge (``row``)
+     - tt, slow_cold, fast_hot
+     - 5.336, 7.008, 3.927 fC
+     - 5.124, 6.776, 3.738 fC
+   * - Phase margin (``loop``)
+     - tt, slow_cold, fast_hot
+     - 72.8, 73.7, 72.4 deg
+     - 72.3, 73.3, 71.8 deg
+   * - Noise at code 16 (``noise``)
+     - tt, slow_cold, fast_hot
+     - 239, 228, 250 uVrms
+     - 242, 231, 255 uVrms
+
+The signed-off figures are from ``signoff run -j 8 signoff/aboline.toml`` on the same design. Without the count
+the charges fall by 3.3 to 4.8%, the compensation capacitor is 4% smaller, so the unity-gain frequency rises a
+little and the phase margin falls by up to 0.6 deg, and the noise rises by up to 4 uVrms. Every row still holds.
+
+Low-gain INL on the present bench
+---------------------------------
+
+``make lowgain-inl`` was run again on the twenty-unit pedestal with the ``inl`` bench as it now stands (no
+device bypass, see INL measurement error and run time). Every sample reads ``hg`` low and a pedestal of
+40 low-gain LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Far INL (LSB)
+     - Far DNL rms (LSB)
+     - Code error (LSB)
+   * - 1
+     - 0.117
+     - 0.0102
+     - 0.295
+   * - 2
+     - 0.060
+     - 0.0104
+     - 0.301
+   * - 3
+     - 0.108
+     - 0.0097
+     - 0.145
+   * - 4
+     - 0.131
+     - 0.0096
+     - 0.206
+   * - 5
+     - 0.170
+     - 0.0107
+     - 0.345
+   * - 6
+     - 0.081
+     - 0.0095
+     - 0.789
+   * - 7
+     - 0.119
+     - 0.0110
+     - 0.462
+   * - 8
+     - 0.095
+     - 0.0104
+     - 0.021
+   * - 9
+     - 0.124
+     - 0.0105
+     - 0.251
+   * - 10
+     - 0.098
+     - 0.0097
+     - 0.266
+
+The worst sample reads 0.170 LSB, against 0.483 LSB in the record above, which carried device bypass. The code
+error at code 0 reaches 0.79 LSB in sample 6, against the 1 LSB at which the bench stops. At low gain the
+pedestal counts 40 LSB, so a mismatch of 2% between the reference's pedestal sinks and its unit master moves
+it by 0.8 LSB. That is an offset of the pedestal alone, common to the row, and it does not enter the INL. The
+ten samples took 7.3 minutes on two cores while another run shared the machine.
+

@@ -138,8 +138,9 @@ clock periods, so the charge in any one 50 ns clock period of a code change is a
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/aboline.toml --release` on 2026-12-21, on the
-design of this revision. The core's area is from `signoff run signoff/pixel.toml --release` of the same day.
+Every figure below is from one run of `signoff run -j 8 signoff/aboline.toml` on 2026-12-21, on the design of
+this revision, which ended SIGNOFF PASS. The core's area is from `signoff run signoff/pixel.toml` of the same
+day.
 A figure at a corner is the worst over that corner's runs (mismatch samples, codes and steering states). The
 corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot
 (ff, 1.98 V, 70 C, resistors and capacitors low). The Source column says whether a figure comes from the
@@ -149,51 +150,79 @@ schematic. Rows marked (own) are the project's own, beside the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Near-to-far error in full-scale charge | at most 0.5% | 0.003% | 0.019% | 0.297% | extracted pixel, schematic edge |
+| Near-to-far error in full-scale charge | at most 0.5% | 0.004% | 0.019% | 0.297% | extracted pixel, schematic edge |
 | Same, without compensation (reference case) | at least 8% | 13.02% |  |  | extracted pixel, schematic edge |
-| Far-pixel full-scale charge | 3.2 to 7.8 fC; 4.9 to 5.4 fC at tt | 5.337 fC | 7.008 fC | 3.927 fC | extracted pixel, schematic edge |
+| Far-pixel full-scale charge | 3.2 to 7.8 fC; 4.9 to 5.4 fC at tt | 5.336 fC | 7.008 fC | 3.927 fC | extracted pixel, schematic edge |
 | Pixel-to-pixel sigma of full-scale charge, 30 samples | at most 2% | 1.50% |  |  | extracted pixel |
-| Far-pixel INL, worst of 10 samples | at most 1 LSB (stretch 0.5) |  | 0.37 LSB | 0.47 LSB | extracted pixel, schematic edge |
-| Injection-node noise at code 16, 1 kHz to 5 MHz (.noise estimate, both steering states) | at most 400 uVrms (stretch 300) | 221 uVrms | 212 uVrms | 230 uVrms | extracted pixel, schematic edge |
-| Masked-pixel charge at code 255, 70 C | at most 0.25 LSB | 3.9e-07 LSB | 7.3e-07 LSB | 7.4e-07 LSB | extracted pixel |
+| Far-pixel INL, worst of 10 samples | at most 1 LSB (stretch 0.5) |  | 0.135 LSB | 0.128 LSB | extracted pixel, schematic edge |
+| Injection-node noise at code 16, 1 kHz to 5 MHz (.noise estimate, both steering states) | at most 400 uVrms (stretch 300) | 239 uVrms | 228 uVrms | 250 uVrms | extracted pixel, schematic edge |
+| Masked-pixel charge at code 255, 70 C | at most 0.25 LSB | 4.1e-07 LSB | 7.6e-07 LSB | 7.7e-07 LSB | extracted pixel |
 | Amplifier phase margin, least of near and far pixel, codes 0, 16, 255, both steering states | at least 55 deg | 72.8 deg | 73.7 deg | 72.4 deg | extracted pixel |
-| Pixel power at code 0 | at most 10 uW | 6.60 uW |  |  | extracted pixel |
-| Model against its own row, far full-scale charge | at most 1% | 0.014% | 0.015% | 0.018% | model against extracted pixel, schematic edge |
+| Pixel power at code 0 | at most 10 uW | 7.24 uW |  |  | extracted pixel |
+| Model against its own row, far full-scale charge | at most 1% | 0.015% | 0.016% | 0.017% | model against extracted pixel, schematic edge |
 | Logic bench failures | 0 | 0 |  |  | RTL |
 | Unknown outputs after reset | 0 | 0 |  |  | RTL |
 | Routed code logic, setup slack (slow corner, 5% derate) | at least 0 ns | 32.99 ns |  |  | routed netlist |
 | Routed code logic, hold slack (fast corner, 5% derate) | at least 0 ns | 0.099 ns |  |  | routed netlist |
 | Routed code logic, DRC violations | 0 | 0 |  |  | routed layout |
 | Routed code logic, antenna violations | 0 | 0 |  |  | routed layout |
+| Offset sigma over the pedestal voltage, 100 samples (own) | at most 0.222 | 0.120 | 0.107 | 0.138 | extracted pixel |
+| Far-pixel charge 10 us after `busy`, against the pixel held at the target, worst of 255 to 0, 0 to 64 and 64 to 0 (own) | at most 0.25 LSB | 0.006 LSB | 0.015 LSB | 0.010 LSB; 0.038 LSB worst of 5 samples | extracted pixel, schematic edge |
 | Charge into a masked far pixel in any clock period of a code change (own) | at most 0.25 LSB | 0.020 LSB | 0.019 LSB | 0.020 LSB | extracted pixel, schematic edge |
 | Pass source movement for 10 mV of ground sense (own) | 9.8 to 10.2 mV | 9.99 mV | 10.00 mV | 9.86 mV | extracted pixel |
 | Model against its own row, far ground rise at code 255 (own) | at most 1% | 0.10% | 0.78% | 0.34% | model against extracted pixel, schematic edge |
-| Charge of one code step at the far pixel (own) | 18.5 to 20.4 aF at tt | 20.14 aF |  |  | model |
-| Code voltage against (code + 10) LSB, high gain (own) | at most 1 LSB | 0.002 LSB | 0.003 LSB | 0.002 LSB | schematic |
-| Code voltage against (code + 20) LSB, low gain (own) | at most 1 LSB | 0.045 LSB | 0.101 LSB | 0.038 LSB | schematic |
-| Pedestal in high-gain units, both gains (own) | 9.5 to 10.5 | 10.00 | 10.00 | 10.00 | schematic |
+| Charge of one code step at the far pixel (own) | 18.5 to 20.4 aF at tt | 19.40 aF |  |  | model |
+| Code voltage against (code + 20) LSB, high gain (own) | at most 1 LSB | 0.003 LSB | 0.005 LSB | 0.002 LSB | schematic |
+| Code voltage against (code + 40) LSB, low gain (own) | at most 1 LSB | 0.085 LSB | 0.190 LSB | 0.072 LSB | schematic |
+| Pedestal in high-gain units, both gains (own) | 19.5 to 20.5 | 20.00 | 20.00 | 20.00 | schematic |
 | Unit-cell current spread over 64 cells, worst of 3 samples (own) | at most 1.5% | 0.80% |  |  | schematic |
 | Decoder output errors in .op, .dc and .tran (own) | 0 | 0 | 0 | 0 | schematic |
 | Far amplifier bias against the near one's (own) | at least 50% | 79.2% | 77.7% | 81.1% | schematic |
 | Pair A's tail beyond saturation, far pixel, 1.62 V (own) | at least 50 mV | 412 mV | 285 mV | 554 mV | schematic |
-| Pass device beyond saturation, far pixel, 1.62 V (own) | at least 50 mV | 211 mV | 160 mV | 264 mV | schematic |
+| Pass device beyond saturation, far pixel, 1.62 V (own) | at least 50 mV | 212 mV | 160 mV | 264 mV | schematic |
 | Steering devices beyond saturation, far pixel, 1.62 V (own) | at least 50 mV | 244 mV | 227 mV | 254 mV | schematic |
-| Pass gate below the far pixel's local supply, 1.62 V (own) | at least 200 mV | 578 mV | 505 mV | 660 mV | schematic |
+| Pass gate below the far pixel's local supply, 1.62 V (own) | at least 200 mV | 578 mV | 506 mV | 660 mV | schematic |
 | Tail B against tail A current, far pixel (own) | at most 2% | 0.004% | 0.016% | 0.001% | schematic |
-| Drawn pixel core area (own) | at most 2,500 um2 | 2,440 um2 | | | layout |
+| Pixel core area, bounding box of the GDS (own) | at most 2,500 um2 | 2,440 um2 | | | layout |
 
-The stretch rows are an INL of 0.5 LSB and a noise of 300 uVrms; they gate nothing. Both are met in this run, the INL at fast_hot by 0.035 LSB, which is within
-the solver noise that the design notes describe. The pixel sigma,
-the pixel power, the uncompensated case and the logic rows are judged once, at tt or without corners. The
-drawn core also passes DRC in Magic and KLayout and LVS in `signoff run signoff/pixel.toml`, which holds the
-masked-charge row on the extraction at every corner.
+The stretch rows are an INL of 0.5 LSB and a noise of 300 uVrms. They gate nothing, and both are met. The INL
+bench runs without device bypass, and its INL differs from a run of the same sample at reltol 1e-5 by at most
+0.006 LSB at any code, so the INL figures are the circuit's own. The far pixel's DNL is at most 0.009 LSB rms
+in every sample. The pixel sigma, the pixel power, the uncompensated case and the logic rows are judged once,
+at tt or without corners. The drawn core also passes DRC in Magic and KLayout and LVS in
+`signoff run signoff/pixel.toml`, which holds the masked-charge row on the extraction at every corner.
+
+The `offset` bench reads an offset sigma of 2.6 mV over its 100 samples at every corner, while the model's own
+100 pixels, drawn with other seeds, read 3.3 to 3.4 mV, which is within the sampling error of the kit's
+prediction of 3.1 mV. At the model's sigma the pedestal still stands 5.7 sigma above zero at fast_hot, where it
+is least, and the model puts the share of 64-pixel rows that hold a pixel cut off at code 0 at 6e-7.
 
 The `code_change` bench also prints the charge of a direct jump from code 0 to 255 without the register, for
-comparison: 11.3 LSB into the far front end at tt, 9.7 at slow_cold and 12.7 at fast_hot. The far-pixel INL at
-low gain was recorded at fast_hot with `make lowgain-inl` (10 samples, outside CI): at most 0.48 LSB, on the
-INL row's earlier stand-ins of W = 3.2 um (see the design notes). The short benches at the crossings of the
-ranges were recorded with `make crossings` on the same circuits, before this revision's changes to the row's
-stand-ins and the benches, and the record is in the design notes.
+comparison: 12.0 LSB into the far front end at tt, 10.5 at slow_cold and 13.5 at fast_hot, which is 0.047,
+0.041 and 0.053 LSB for each of its 255 steps. The far-pixel INL at low gain was recorded at fast_hot with
+`make lowgain-inl` (10 samples, outside CI): at most 0.170 LSB. The short benches at the crossings of the
+ranges were recorded with `make crossings` on this design, and the record is in the design notes.
+
+### Without the MIM count
+
+Magic's extraction counts 0.42 fF from `inj` to `q` and 67.0 fF across the compensation capacitor that the
+MIM top plate shields in silicon (see the transfer function). The same benches on the extraction with both
+counts removed, from `make silicon` on 2026-12-21, give what silicon can expect:
+
+| Figure | Corner | Signed off, Magic's extraction | Count removed |
+|---|---|---|---|
+| Far-pixel full-scale charge | tt | 5.336 fC | 5.124 fC |
+| | slow_cold | 7.008 fC | 6.776 fC |
+| | fast_hot | 3.927 fC | 3.738 fC |
+| Amplifier phase margin | tt | 72.8 deg | 72.3 deg |
+| | slow_cold | 73.7 deg | 73.3 deg |
+| | fast_hot | 72.4 deg | 71.8 deg |
+| Injection-node noise at code 16 | tt | 239 uVrms | 242 uVrms |
+| | slow_cold | 228 uVrms | 231 uVrms |
+| | fast_hot | 250 uVrms | 255 uVrms |
+
+Every row still holds without the count. The charges fall by 4.0% at tt, 3.3% at slow_cold and 4.8% at
+fast_hot, and the tt figure stays inside its window of 4.9 to 5.4 fC.
 
 ## Plots
 
@@ -205,8 +234,8 @@ sign-off run that gave the results above, and the line under each plot names its
 The far pixel's charge against code at slow_cold and fast_hot, from the `inl` bench (one mismatch sample of
 each corner's run). The bench measures the far pixel's degeneration voltage at each code, and the plot scales
 it to charge by the model's charge gain at the same corner. INL and DNL are taken against the least-squares
-line through all 256 codes. Note that ngspice's default tolerance adds up to about 0.3 LSB of noise from code
-to code at high codes, so the INL figures overstate the circuit's own.
+line through all 256 codes. The bench runs without device bypass, and its INL differs from a run of the same
+sample at reltol 1e-5 by at most 0.006 LSB at any code (`make inl-reference`, design notes).
 
 ![Spread of one-pixel full-scale charge](fs_charge_spread.png)
 
