@@ -406,9 +406,10 @@ Measured on this machine, one ngspice thread a run, with the drawn pixel from it
    * - ``signoff run signoff/pixel.toml``
      - 
      - 18 s wall, 30 s of CPU
-   * - ``signoff run signoff/aboline.toml``
+   * - ``signoff run -j 8 signoff/aboline.toml``
      - 
-     - 34 minutes wall on 8 cores, 189 CPU minutes
+     - 20.4 minutes wall on 8 cores, 129 CPU minutes, of which the ``settle`` bench's eight runs took about 57
+       and the 20 INL samples about 28
    * - ``make crossings``, with ``offset``
      - 
      - 8.4 minutes wall on 2 cores, 19 CPU minutes

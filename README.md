@@ -127,9 +127,11 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 `signoff/pending`, with its reason and best figure. The sign-off builds nothing, so you run `make layout`
 before `signoff run signoff/pixel.toml`.
 
-Both configurations ended SIGNOFF PASS under `signoff run --release` on 2026-12-21, on the design of this
-revision. The two rows left in `signoff/pending` are time budgets of the project's own (one INL sample and the
-CPU time of the whole sign-off), which the release does not judge.
+`signoff run -j 8 signoff/aboline.toml` ended SIGNOFF PASS on 2026-12-21 on the design of this revision, in
+20 minutes on 8 cores and 129 CPU minutes, and so did `signoff/pixel.toml` in the clean-clone CI run that the
+design notes record. The rows left in `signoff/pending` are the parts of the specification not built yet (the
+mask register and the array's supply grid model) and the planned fix of pair B's drain room, under keys of the
+project's own.
 
 ## Benches
 

@@ -121,8 +121,8 @@ After reset the code is 0 at high gain.
 The load and dummy of every pixel return to the local row supply, whose drop follows the code. A code change
 therefore moves every pixel's supply, and the far pixels' most, and that step reaches `q` through the
 injection capacitor whether the pixel is masked or not. You change the code only through the code register,
-which moves the code one LSB a clock. One whole code step puts about 0.04 LSB into a far front end (a direct
-jump from code 0 to 255 puts in about 11 LSB at tt, over its 255 steps), and the row spreads it over several
+which moves the code one LSB a clock. One whole code step puts 0.04 to 0.05 LSB into a far front end (a
+direct jump from code 0 to 255 puts in 12 LSB at tt, over its 255 steps), and the row spreads it over several
 clock periods, so the charge in any one 50 ns clock period of a code change is at most 0.02 LSB.
 
 - Load a new code with `load` high for one clock. A new load replaces the target, even while the code moves.
@@ -281,3 +281,4 @@ schematic.
 | `layout/pixel.tcl` | the Magic script that draws the pixel core (`make layout`) |
 | `model/aboline_model.py` | the charge model |
 | `signoff/*.toml` | the sign-off configurations |
+| `silicon/silicon.toml`, `scripts/mim_overcount.py` | the benches on the extraction without Magic's MIM count (`make silicon`) |
