@@ -410,6 +410,10 @@ Measured on this machine, one ngspice thread a run, with the drawn pixel from it
      - 
      - 20.4 minutes wall on 8 cores, 129 CPU minutes, of which the ``settle`` bench's eight runs took about 57
        and the 20 INL samples about 28
+   * - ``.ci/run`` on a clean clone with an empty HOME (commit c31bff0)
+     - 
+     - 17.8 minutes wall on 8 cores, 112 CPU minutes (6,641 s user and 107 s system), both configurations
+       SIGNOFF PASS with every figure as in the sign-off run above
    * - ``make crossings``, with ``offset``
      - 
      - 8.4 minutes wall on 2 cores, 19 CPU minutes

@@ -45,10 +45,12 @@ moves with the poly and capacitor corners (see the results).
 | Full-scale charge at code 255 | 5.03 fC (design), 5.34 fC extracted at tt | about half |
 
 The pedestal of twenty high-gain units (21.6 mV at tt) is kept in both gains, so that every pixel conducts at
-code 0 whatever its amplifier's offset. The offset has a sigma of about 2.6 mV on the drawn core, and the
-pedestal holds at least 4.5 sigma of it at every corner and at the crossing where it is least (slow devices,
-0 C, poly low), so a 64-pixel row holds a pixel that is cut off at code 0 less than once in 4,600 rows. A
-pixel whose offset is below minus the pedestal would give no charge over the lowest codes.
+code 0 whatever its amplifier's offset. On the drawn core the offset has a sigma of 2.6 mV over the `offset`
+bench's 100 samples and 3.3 to 3.4 mV over the model's 100 pixels of other seeds, where the kit's mismatch
+predicts 3.1 mV. Even at 3.4 mV the pedestal stands 5.3 sigma above zero at the crossing where it is least
+(slow devices, 0 C, poly low, 17.9 mV), where 4.5 sigma would already leave a pixel cut off at code 0 in only
+one 64-pixel row of 4,600. A pixel whose offset is below minus the pedestal would give no charge over the
+lowest codes.
 
 ### Extracted capacitance and the MIM count
 
