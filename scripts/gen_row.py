@@ -54,6 +54,15 @@ def amplifier_bias_devices(root):
     return devices
 
 
+def rail_segments(lines, supply, ground, resistance):
+    """Write the 64 supply and ground segments, each of resistance(index) ohm."""
+    for index in range(1, PIXELS + 1):
+        upstream = "vdd" if index == 1 else supply(index - 1)
+        lines.append(f"rvdd_{index} {upstream} {supply(index)} {resistance(index):g}")
+        upstream = "0" if index == 1 else ground(index - 1)
+        lines.append(f"rgnd_{index} {upstream} {ground(index)} {resistance(index):g}")
+
+
 def line_segments(name, start, lines, ground):
     """Write one 64-segment RC line, returning its tap names."""
     taps = []
@@ -75,11 +84,7 @@ def write_row(compensated, gate_node, root=ROOT, lumped=False, source_node="src"
     lines = []
 
     lines.append("* supply and ground segments")
-    for index in range(1, PIXELS + 1):
-        upstream = "vdd" if index == 1 else supply(index - 1)
-        lines.append(f"rvdd_{index} {upstream} {supply(index)} {SEGMENT_OHM}")
-        upstream = "0" if index == 1 else ground(index - 1)
-        lines.append(f"rgnd_{index} {upstream} {ground(index)} {SEGMENT_OHM}")
+    rail_segments(lines, supply, ground, lambda index: SEGMENT_OHM)
 
     lines.append("* code, sense, bias and inject lines")
     for name in ("code", "sense", "vbamp", "inject"):
@@ -133,12 +138,7 @@ def write_far_pixel():
     supply = lambda index: f"vrow_{index}"
     ground = lambda index: f"grow_{index}"
     lines = ["* supply and ground segments, each scaled by the pixels beyond it"]
-    for index in range(1, PIXELS + 1):
-        resistance = SEGMENT_OHM * (PIXELS - index + 1)
-        upstream = "vdd" if index == 1 else supply(index - 1)
-        lines.append(f"rvdd_{index} {upstream} {supply(index)} {resistance:g}")
-        upstream = "0" if index == 1 else ground(index - 1)
-        lines.append(f"rgnd_{index} {upstream} {ground(index)} {resistance:g}")
+    rail_segments(lines, supply, ground, lambda index: SEGMENT_OHM * (PIXELS - index + 1))
 
     lines.append("* code, sense, bias and inject lines")
     for name in ("code", "sense", "vbamp", "inject"):

@@ -62,6 +62,25 @@ def run_bench(bench, plusargs):
     return result.stdout
 
 
+def read_start(match, start, expected, line):
+    """Return the start code of a start line, which must come once, settled at high gain."""
+    if start is not None:
+        raise SequenceError("two start lines")
+    code, gain, busy = (int(field) for field in match.groups())
+    if (code, gain, busy) != (expected, 1, 0):
+        raise SequenceError(f"the register did not settle at code {expected}, high gain: {line}")
+    return code
+
+
+def check_steps(start, codes):
+    """Fail on any move of more than one LSB between edges."""
+    previous = start
+    for code in codes:
+        if abs(code - previous) > 1:
+            raise SequenceError(f"code jumped from {previous} to {code}")
+        previous = code
+
+
 def parse_run(text):
     """Return the start code and the code after every edge, checking the run on the way."""
     start = None
@@ -69,12 +88,7 @@ def parse_run(text):
     edges = []
     for line in text.splitlines():
         if match := START.fullmatch(line):
-            if start is not None:
-                raise SequenceError("two start lines")
-            code, gain, busy = (int(field) for field in match.groups())
-            if (code, gain, busy) != (START_CODE, 1, 0):
-                raise SequenceError(f"the register did not settle at code {START_CODE}, high gain: {line}")
-            start = code
+            start = read_start(match, start, START_CODE, line)
         elif match := EDGE.fullmatch(line):
             index, code, gain, busy = (int(field) for field in match.groups())
             if start is None or index != len(edges):
@@ -93,11 +107,7 @@ def parse_run(text):
         raise SequenceError(f"expected one reload at code {RELOAD_AT}, saw {reloads}")
 
     # Check the moves and the settled tail
-    previous = start
-    for code, _ in edges:
-        if abs(code - previous) > 1:
-            raise SequenceError(f"code jumped from {previous} to {code}")
-        previous = code
+    check_steps(start, [code for code, _ in edges])
     if any(edge != (SECOND_CODE, 0) for edge in edges[-IDLE_EDGES - 1:]):
         raise SequenceError(f"the run does not end with {IDLE_EDGES} idle edges at code {SECOND_CODE}")
     if edges[-IDLE_EDGES - 2] == (SECOND_CODE, 0):
@@ -162,12 +172,7 @@ def parse_settle_run(text):
     targets = []
     for line in text.splitlines():
         if match := START.fullmatch(line):
-            if start is not None:
-                raise SequenceError("two start lines")
-            code, gain, busy = (int(field) for field in match.groups())
-            if (code, gain, busy) != (SETTLE_START, 1, 0):
-                raise SequenceError(f"the register did not settle at code {SETTLE_START}, high gain: {line}")
-            start = code
+            start = read_start(match, start, SETTLE_START, line)
         elif match := LOAD.fullmatch(line):
             if start is None or pending is not None:
                 raise SequenceError(f"load out of order: {line}")
@@ -200,11 +205,7 @@ def parse_settle_run(text):
         raise SequenceError(f"expected targets {SETTLE_TARGETS} each reached, saw {targets} reaching {len(falls)}")
 
     # Check the moves, and the idle edges after each busy fall
-    previous = start
-    for code in edges:
-        if abs(code - previous) > 1:
-            raise SequenceError(f"code jumped from {previous} to {code}")
-        previous = code
+    check_steps(start, edges)
     ends = loads[1:] + [len(edges)]
     for fall, end in zip(falls, ends):
         if end - fall - 1 != SETTLE_IDLE_EDGES:
