@@ -60,6 +60,9 @@ vsense sense 0 0
 set noaskquit
 set numdgt = 12
 
+* Solve with KLU, about half the time of SPARSE on the 255 cells
+option klu
+
 * Read the supply at code 0
 op
 let supply_now = v(vdd)

@@ -26,7 +26,6 @@ xamp amp_in amp_out vdd 0 charge_amp
 
 .csparam zero_current = {pedestal_units * unit_current_design}
 .csparam offset_current = {(pedestal_units + 32) * unit_current_design}
-.csparam full_current = {code_steps * unit_current_design}
 
 .control
 set num_threads=1
@@ -46,11 +45,6 @@ op
 let offset_v = v(xpixel.src) - v(code)
 set offset_value = "$&offset_v"
 
-* Read the offset at code 255 for comparison
-alter icode dc = $&full_current
-op
-let full_offset_mv = 1000 * (v(xpixel.src) - v(code))
-
 let pedestal_mv = 1000 * $pedestal_value
 let zero_deg_mv = 1000 * $zero_deg_value
 let offset_mv = 1000 * $offset_value
@@ -59,7 +53,6 @@ echo "pedestal_mv = $&pedestal_mv"
 echo "zero_code_degeneration_mv = $&zero_deg_mv"
 echo "offset_mv = $&offset_mv"
 echo "offset_over_pedestal = $&offset_over_pedestal"
-echo "full_scale_offset_mv = $&full_offset_mv"
 if pedestal_mv < 1
   echo "Error: pedestal of $&pedestal_mv mV, the code line is not driven"
 end

@@ -236,9 +236,13 @@ Control-language traps
 ----------------------
 
 Vectors made with ``let`` belong to the plot of the analysis that was current, so a value kept across
-analyses is carried in a ``set`` variable. An ``if`` whose condition joins two tests with ``or`` is silently
-false; the benches use ``|``. ``$&`` prints six digits, which hid a 50 mV step in the output-resistance
-measure until the step was carried in two parts.
+analyses is carried in a ``set`` variable. ``$&`` prints six digits, which hid a 50 mV step in the
+output-resistance measure until the step was carried in two parts.
+
+An earlier version of this note said that an ``if`` joining two tests with ``or`` is silently false. That is
+not so in ngspice-45. A two-line deck run here with x = 1 and y = 5 takes the branch of
+``if (x > 2) or (y > 2)`` exactly as it takes that of ``if (x > 2) | (y > 2)``, and neither takes the branch
+when both tests are false. The benches use ``|`` throughout.
 
 Lumped stand-in resistors
 -------------------------

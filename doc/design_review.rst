@@ -326,3 +326,68 @@ Near-to-far error at fast_hot
        holds the binding 0.5% limit meanwhile.
      - near_far_error at every corner (met); a headroom row on pair B's margin and a 40 mV ground-sense test
        are not built (``pair_b_drain_room`` in ``signoff/pending``)
+
+Plan for the on-chip reference
+------------------------------
+
+The plan for an on-chip reference current, which holds the charge over temperature, was read by a reader who
+had no part in it, with the kit's models for res_high_po, cap_mim_m3_1 and the vertical PNP and the project's
+signed-off records, without circuit simulation. The plan was changed for each case. The reference is not
+built yet, so each case stands in ``signoff/pending`` (``on_chip_reference``) until its test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 28
+     - The kit's corners move the 10 fF plate from 8.17 to 11.93 fF (area term 1.778 to 2.231 fF/um2,
+       perimeter term 0.03 to 0.35 fF/um, plate size 0.0455 um), -18% to +20%, and the signed-off records show
+       the same spread in charge per code volt. A perfect reference removes only the code voltage's part, so a
+       12% process row on the charge cannot be met.
+     - high
+     - The process row holds the code voltage at code 255 within 2% of typical at 27 C over the process and
+       resistor corners. The charge is printed beside it with the capacitor's stated spread.
+     - The reference's process bench at ss and ff with resistors and capacitors high and low; not built
+   * - 29
+     - Each res_high_po segment has an end resistance of about 390 Ohm with its own temperature term. The code
+       resistor is one 3.505 um segment with 19% end resistance, a 300 um reference strip under 1%, so from
+       0 to 70 C the code resistor rises 2.82% and the strip 3.77%, and the charge falls 0.91% at tt with an
+       ideal bandgap, against a 0.5% row.
+     - high
+     - Every reference resistor is a series string of the code resistor's own segment, which keeps the ratio
+       within 0.05%. A temperature stepped inside a deck with ``option temp=`` gives the same res_high_po
+       resistance, MOS current and PNP emitter-base voltage as a deck started at that temperature (checked at
+       70 C), so the bench may step its temperature.
+     - The reference's temperature bench at tt, ss and ff; not built
+   * - 30
+     - With the reference enabled and the bench's 1 uA still on the pin, the ``iref`` diode carries 2 uA. At
+       slow_cold the code voltage at code 255 is then about 650 mV, the far drop about 80 mV and the load node
+       below the far pass source, so full scale clips by about a quarter and the headroom rows fail. A start-up
+       that acts whenever the core is off also acts while the block is disabled.
+     - medium
+     - ``reference_enable`` selects exactly one source, with a series switch on each. The start-up acts only
+       while enabled, the register changes the mode only at code 0, and the datasheet asks for a front-end
+       reset after a mode change, since the pedestal's step puts a few LSB into far front ends.
+     - A bench that toggles the mode both ways at code 255 with the bench current connected; the register
+       bench at a mode change; not built
+   * - 31
+     - The core's sizes contradict its current budget. The PNP's emitter-base voltage at 5 uA falls about
+       1.7 mV/K, so a flat current with an 11 kOhm PTAT resistor needs about 105 kOhm of emitter-base resistor
+       in each branch, not 140 kOhm, and two branches of 11.7 uA exceed the 20 uA budget before the output and
+       the amplifier.
+     - medium
+     - 2.5 uA of PTAT current a branch: PTAT resistor about 21.5 kOhm (10 segments), emitter-base resistors
+       about 204 kOhm each (97 segments), about 16 uA in all.
+     - The reference's bench prints its supply current and its output current over temperature; not built
+   * - 32
+     - The row deck and the model's decks hold 1,494 kit devices against 1,500, and the reference adds about
+       230 with its segment strings, so a reference inside ``edge`` breaks the deck budget.
+     - medium
+     - The reference and the edge join in a level of their own that only the internal-mode benches include,
+       with one extracted pixel. The whole row in internal mode is a recorded make target.
+     - The internal-mode benches print their kit-device counts; not built
