@@ -26,12 +26,13 @@ xfront q_in out frontend 0 charge_amp
 .include benches/parts/code_bits.spice
 
 .control
-option sparse
+* solve the noise with SPARSE, since KLU breaks .noise, and reach its operating points by source stepping
+* Source stepping leaves 1 pS on every node, nothing against the 50 kOhm load that sets the noise.
+option sparse gminsteps=0 srcsteps=1
 
 * integrate the inj noise with the current parked, then steered
 * The sweep stops just past 5 MHz, because 20 points a decade from 1 kHz land at 4.47 and 5.01 MHz and a
 * stop at 5 MHz would leave the last band out.
-let slot = 0
 set steering = parked
 set wr_singlescale
 set wr_vecnames
@@ -39,8 +40,7 @@ foreach inject_level 0 $&vdd_level
   alter vinject dc = $inject_level
   noise v(xpixel.inj) vsupply dec 20 1k 5.02meg
   let total = onoise_total
-  set noise_total$&slot = "$&total"
-  let slot = slot + 1
+  set noise_total_$steering = "$&total"
 
   * write the spectrum into the run folder, from the plot before the totals
   setplot previous
@@ -49,8 +49,8 @@ foreach inject_level 0 $&vdd_level
   set steering = steered
 end
 
-let parked_uv = 1e6 * $noise_total0
-let steered_uv = 1e6 * $noise_total1
+let parked_uv = 1e6 * $noise_total_parked
+let steered_uv = 1e6 * $noise_total_steered
 let inj_noise_uvrms = sqrt(parked_uv^2 + steered_uv^2)
 echo "parked_noise_uvrms = $&parked_uv"
 echo "steered_noise_uvrms = $&steered_uv"

@@ -417,6 +417,7 @@ def test_offset_deck_body():
     assert instances == [f"xpixel{pixel} vdd 0 0 code 0 vbamp low low q pixel" for pixel in (1, 2, 3)]
     assert ".param pedestal_current = 1.000000e-05" in body
     assert body.index("alter icode dc = $&offset_current") < body.index("let offset_1_v")
+    assert body.index("option klu noopiter gminsteps=0") < body.index("\nop\n")
     echoed = [line.split('"')[1].split(" = ")[0] for line in body.splitlines() if line.startswith("echo")]
     assert echoed == model_bench.offset_names(3)
 

@@ -20,9 +20,20 @@ vbit7 bit7 0 0
 rbit7 bit7 code7 1k
 
 .control
-* set code 0, code 255 and the bench code in turn
-let slot = 0
-foreach code_now 0 255 $&code_set
+* solve with KLU, reaching each point by source stepping
+* Newton from zero fails on the row, and gmin stepping then takes about twice the iterations of source
+* stepping to the same point.
+option klu noopiter gminsteps=0
+
+* solve code 0, code 255 and the bench code, each once and the bench code last
+set codes = ( 0 255 $&code_set )
+if code_set = 0
+  set codes = ( 255 0 )
+end
+if code_set = 255
+  set codes = ( 0 255 )
+end
+foreach code_now $codes
   let bit = 0
   while bit < 8
     let level = vdd_level * (floor($code_now / 2^bit) - 2 * floor($code_now / 2^(bit + 1)))
@@ -31,14 +42,29 @@ foreach code_now 0 255 $&code_set
   end
   op
   let volts = v(code) - v(sense)
-  set code_volts$&slot = "$&volts"
   let pedestal_now = 2 * pedestal_units
   if v(hg) > vdd_level / 2
     let pedestal_now = pedestal_units
   end
-  set pedestal$&slot = "$&pedestal_now"
-  let slot = slot + 1
+  if $code_now = 0
+    set code_volts0 = "$&volts"
+    set pedestal0 = "$&pedestal_now"
+  end
+  if $code_now = 255
+    set code_volts1 = "$&volts"
+    set pedestal1 = "$&pedestal_now"
+  end
+  if $code_now = code_set
+    set code_volts2 = "$&volts"
+    set pedestal2 = "$&pedestal_now"
+  end
 end
+
+* step gmin in every later operating point
+* Source stepping leaves gmin (1 pS) on every node for the rest of the run, which drains each 1 fF charge
+* integrator by 0.1% a microsecond, where gmin stepping ends with no shunt. Source stepping is also
+* barred there, so that an operating point never falls back on it.
+option gminsteps=1 srcsteps=0
 
 * compare with (code + pedestal) LSB, the LSB taken from code 255
 * The pedestal is the same number of high-gain units at either gain and the unit halves at low gain,

@@ -9,10 +9,13 @@ echo "far_supply_drop_mv = $&far_supply_drop_mv"
 echo "kit_devices = $&kit_devices"
 
 * inject once and integrate the charge leaving each q
-* KLU takes about a third less time than SPARSE on this deck, which ngspice runs unless told.
-option noinit klu
+* KLU takes about a third less time than SPARSE on this deck, which ngspice runs unless told. The
+* transient runs without device bypass, its trapezoidal steps damped by xmu 0.45, trtol at 10 where
+* XSPICE devices would cut it to 1 (xtrtol), and a 10 ns step limit.
+option noinit klu bypass=0 xmu=0.45
+set xtrtol=10
 save v(charge_near) v(charge_far)
-tran 0.5n 1.3u 0 2n
+tran 0.5n 1.3u 0 10n
 let near_start = 0
 let near_end = 0
 let far_start = 0
