@@ -362,6 +362,198 @@ so the pedestal still reads ten units and the code checks pass, and every model 
 range. Applied to a copy of the tree and run with ``signoff sim signoff/aboline.toml model --corner tt``,
 it gives a far step of 20.90 aF and misses the row.
 
+Operating points and row run time
+---------------------------------
+
+Every bench that sets a code first solves the row at code 0, code 255 and its own code in
+``benches/parts/code_bits.spice``, and stops with ``Error:`` when the code voltage is more than 1 LSB from
+(code + pedestal) LSB. The ``row``, ``row_uncompensated``, ``code_change`` and ``noise`` benches and the model's
+row and noise decks all pass through this check. A profile of the ``row`` deck at fast_hot, run by hand with
+``rusage`` after each analysis, showed where the time went. Loading and expanding the 1,494 kit devices took
+about 20 s. Each operating point ran SPARSE, because KLU was set only for the transient, and none converged by
+Newton from zero. ngspice then fell back on dynamic gmin stepping, which crawls through gmin near 1e-7 S in
+steps of a few percent. With the XSPICE decoder each ``op`` alternates between the analog solution and the
+decoder's events. The first analog solution always sees code 0, because the input bridges read a zero node
+before anything is solved, so every other code needs a second solution from zero. The code check solved code
+255 twice, once as code 255 and once as the bench's code. Then the transient's own operating point solved it
+once more before its 696 time points at the 2 ns step limit.
+
+Operating point of the row deck alone, at fast_hot, one ``op`` a line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code and settings
+     - Newton iterations
+     - Analysis time
+   * - 0, SPARSE, gmin stepping (as the bench stood)
+     - 824
+     - 29.6 s
+   * - 0, KLU, gmin stepping
+     - 617
+     - 11.7 s
+   * - 0, KLU, itl1 raised to 1,000
+     - 1,517
+     - 28.1 s
+   * - 0, KLU, source stepping
+     - 309
+     - 5.4 s
+   * - 255, KLU, gmin stepping
+     - 1,550
+     - 28.2 s
+   * - 255, KLU, gmin stepping without the first Newton run (noopiter)
+     - 1,348
+     - 25.9 s
+   * - 255, KLU, noopiter and itl1 400
+     - 1,648
+     - 29.4 s
+   * - 255, KLU, source stepping
+     - 614
+     - 9.4 s
+
+The code check now solves each code once, with KLU and straight to source stepping (``option klu noopiter
+gminsteps=0``), and solves the bench's code last, so the row's far ground rise is still read at code 255.
+Source stepping reaches the same point as gmin stepping, within the solver's tolerance. At code 255 the
+code voltage differs by 1 uV and the far ground by 0.9 uV.
+
+Source stepping has a trap, which the first trial fell into. ngspice leaves gmin (1 pS) on the diagonal of
+every node after source stepping, for every later analysis of the run, where gmin stepping ends with no shunt.
+A 1 pS shunt on each 1 fF charge integrator drains it with a time constant of 1 ms, 0.1% a microsecond.
+With the transient's operating point also reached by source stepping, the row at fast_hot read 3.9229 fC at the
+far pixel where the bench had read 3.9268 fC, and a reference run at reltol 1e-5 on the same path agreed
+with the low figure (3.9230 fC), because it carried the same shunt. The run's operating point showed 0.91 pA in
+each front end's ammeter, which is gmin times the 0.91 V on ``q``. After its own checks the code check
+therefore sets ``option gminsteps=1 srcsteps=0``. Every later operating point goes straight to gmin stepping,
+which clears the shunt, and can never fall back on source stepping. The transient's operating point at code 255
+stays at about 26 s, so it is now the largest part of the row's run. The ``noise`` bench is the exception. It
+sets ``option sparse gminsteps=0 srcsteps=1`` for its two ``.noise`` runs, since KLU breaks ``.noise`` and
+1 pS is nothing against the 50 kOhm load that sets the noise. The model bench reaches the operating points of
+its DAC and offset decks, which run no transient, by source stepping as well.
+
+The transients of ``row``, ``row_uncompensated`` (both in ``benches/parts/row_charge.spice``) and
+``code_change`` now run without device bypass, with the trapezoidal steps damped by xmu 0.45, trtol at 10
+(``set xtrtol=10``, since XSPICE devices would cut it to 1) and a 10 ns step limit in place of 2 ns. They keep
+every breakpoint, because ``minbreak`` needs a ``.tran`` card and both transients of ``code_change`` are started
+from its control section. The row takes 162 time points in place of 696, and ``code_change`` 604 and 207 in
+place of 1,596 and 810.
+
+Measurement error
+~~~~~~~~~~~~~~~~~
+
+Each changed bench was run at fast_hot as it stood, as it is now, and as a reference with a tight reltol, no
+device bypass, the plain trapezoidal rule, trtol 1, every breakpoint, the 2 ns step limit and gmin stepping.
+The bench runs are ``signoff sim signoff/aboline.toml BENCH --corner fast_hot -j 1``. Each reference is a run
+folder's ``run.sp`` run by hand with ``ngspice -b`` and ``SPICE_USERINIT_DIR`` set to the run's ``spice``
+folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Reference deck
+   * - ``row``
+     - the deck as it stood, with ``option klu reltol=1e-5 bypass=0`` in place of the code check's options
+   * - ``code_change``
+     - the present deck with ``.param solver_reference=1`` added before ``.end``, which sets reltol 1e-4
+   * - ``noise``
+     - the present deck with ``option sparse noopiter=0 gminsteps=1 srcsteps=1 reltol=1e-5 bypass=0`` in
+       place of its own options
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at fast_hot
+     - Before
+     - Now
+     - Reference
+   * - ``row`` near full-scale charge
+     - 3.93848 fC
+     - 3.93845 fC
+     - 3.93845 fC
+   * - ``row`` far full-scale charge
+     - 3.92677 fC
+     - 3.92683 fC
+     - 3.92682 fC
+   * - ``row`` near_far_error_pct
+     - 0.2972%
+     - 0.2952%
+     - 0.2953%
+   * - ``row`` far ground rise
+     - 40.2389 mV
+     - 40.2398 mV
+     - 40.2389 mV
+   * - ``code_change`` step_charge_lsb
+     - 0.020148
+     - 0.020079
+     - 0.020147
+   * - ``code_change`` sequence_charge_lsb
+     - 0.09053
+     - 0.09033
+     - 0.09053
+   * - ``code_change`` charge_lsb_fc
+     - 0.0143338
+     - 0.0143342
+     - 0.0143341
+   * - ``code_change`` jump_charge_lsb
+     - 13.523
+     - 13.520
+     - 13.522
+   * - ``code_change`` jump_near_charge_lsb
+     - 0.73968
+     - 0.73959
+     - 0.73959
+   * - ``noise`` inj_noise_uvrms
+     - 250.319
+     - 250.326
+     - 250.319
+
+The ``code_change`` reference stopped at reltol 1e-5 with a time step too small at 303 ns, the first code
+step, on node ``vrow_1``, so its reference is at reltol 1e-4, ten times tighter than the bench. Its jump
+transient did finish at 1e-5 and read far and near jump charges of 0.193821 fC and 0.010602 fC, against
+0.193823 fC and 0.010601 fC at 1e-4.
+
+The row and noise figures are now within 0.003% of their references, and the row's near-to-far error is
+nearer its reference than before (0.0001 against 0.0019 points). The far ground rise moves by 0.9 uV because
+it is read from the code check's source-stepped operating point. The ``code_change`` figures moved by up to
+0.0002 LSB (sequence_charge_lsb) and 0.002 LSB on the 13.5 LSB jump from their reference, where the bench as
+it stood was within 0.0001 LSB and 0.001 LSB. Both are far below the step charge of 0.020 LSB that the bench
+reads and its limit of 0.25 LSB.
+
+Run time
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at fast_hot, one ngspice
+     - Before
+     - Now
+   * - ``row``
+     - about 190 s, 696 time points
+     - 61 s, 162 time points
+   * - ``code_change``
+     - 256 s, 1,596 and 810 time points
+     - 110 s, 604 and 207 time points
+   * - ``noise``
+     - about 140 s
+     - 54 s
+
+The CPU times include ``signoff sim``'s own extraction of the pixel. They move with the load that other jobs
+put on the machine, so the time points are the firmer measure.
+
+Failures
+~~~~~~~~
+
+- Raising the Newton limit (itl1) so that the operating point would converge without stepping took 2.5 to
+  3 times the iterations. Newton from zero does not converge on the row within 1,000 iterations, and the
+  second solution after the decoder's events still falls back on stepping.
+- Source stepping for the transient's operating point read every charge 0.1% low, from the shunt described
+  above.
+- With the code check's ``slot`` counter gone, the ``noise`` bench's own counter was made after the first
+  ``op`` and so belonged to its plot, and was lost when ``.noise`` started a new one. The bench stopped with
+  ``&slot: no such variable``. It now keys its totals by the steering state.
+- The first ``code_change`` reference at reltol 1e-5 stopped at the first code step, as described above.
+
 Run times
 ---------
 
