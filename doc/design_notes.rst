@@ -428,7 +428,8 @@ which clears the shunt, and can never fall back on source stepping. The transien
 stays at about 26 s, so it is now the largest part of the row's run. The ``noise`` bench is the exception. It
 sets ``option sparse gminsteps=0 srcsteps=1`` for its two ``.noise`` runs, since KLU breaks ``.noise`` and
 1 pS is nothing against the 50 kOhm load that sets the noise. The model bench reaches the operating points of
-its DAC and offset decks, which run no transient, by source stepping as well.
+its offset decks by source stepping too, and its DAC deck with KLU straight into gmin stepping (``option klu
+noopiter``), because the shunt spoils the DAC deck's figures (see the failures below).
 
 The transients of ``row``, ``row_uncompensated`` (both in ``benches/parts/row_charge.spice``) and
 ``code_change`` now run without device bypass, with the trapezoidal steps damped by xmu 0.45, trtol at 10
@@ -549,6 +550,12 @@ Failures
   second solution after the decoder's events still falls back on stepping.
 - Source stepping for the transient's operating point read every charge 0.1% low, from the shunt described
   above.
+- Source stepping in the model's DAC deck (``dac.sp`` of a model run folder at fast_hot, run by hand) read the
+  unit cell's output resistance as 3.08 GOhm where gmin stepping and the reference at reltol 1e-5 both read
+  160 GOhm, moved the headroom figures by up to 0.75 mV and the code voltage at code 255 by 7 uV, and so
+  raised the code voltage's supply gain from 2.22 to 2.28% per volt. The shunt of 1 pS on every node of the
+  255 cells is the cause. In the offset deck of seed 101 the same path moved no offset by more than 0.2 uV
+  and left the sigma of its ten pixels at 2.6182 mV, and it took 4.5 s of CPU where gmin stepping at reltol 1e-5 took 8.5 s.
 - With the code check's ``slot`` counter gone, the ``noise`` bench's own counter was made after the first
   ``op`` and so belonged to its plot, and was lost when ``.noise`` started a new one. The bench stopped with
   ``&slot: no such variable``. It now keys its totals by the steering state.

@@ -191,10 +191,17 @@ echo "row_far_q_step_v = $&far_q_step"
 """
 
 
-# Operating points of the DAC and offset decks, which run no transient
-# Source stepping reaches these points in about half the iterations of gmin stepping. It leaves 1 pS on
-# every node, which only a later transient's charge integrator would notice.
-OP_SOLVER = """.control
+# Solver settings of the block decks, which run operating points alone
+# The DAC deck keeps gmin stepping, because source stepping leaves 1 pS on every node, which reads the unit
+# cell's 160 GOhm output resistance as 3 GOhm and moves the code voltage's supply gain by 3%. The offset
+# decks read millivolts across a 29 kOhm degeneration and take source stepping, which needs half the
+# iterations.
+DAC_SOLVER = """.control
+* solve with KLU, straight into gmin stepping
+option klu noopiter
+.endc"""
+
+OFFSET_SOLVER = """.control
 * solve with KLU, reaching each point by source stepping
 option klu noopiter gminsteps=0
 .endc"""
@@ -217,7 +224,7 @@ def dac_supply_step():
 
 
 def run_dac(folder):
-    body = "\n".join([OP_SOLVER, bench_body("benches/dac.sp"), dac_supply_step()])
+    body = "\n".join([DAC_SOLVER, bench_body("benches/dac.sp"), dac_supply_step()])
     deck = write_deck(folder, "dac", "Model: edge DAC operating points", body)
     return simulate(folder, deck, DAC_NAMES)
 
@@ -242,7 +249,7 @@ def offset_body(dac, count):
              f".param pedestal_current = {dac['pedestal_current_ua'] * 1e-6:.6e}",
              f".include {ROOT / 'benches/parts/model_offset.spice'}"]
     lines += [f"xpixel{pixel} vdd 0 0 code 0 vbamp low low q pixel" for pixel in pixels]
-    lines += ["", OP_SOLVER]
+    lines += ["", OFFSET_SOLVER]
 
     lines += ["", ".control", "* read the pedestal and each degeneration voltage at code 0", "op",
               "let pedestal_v = v(code)", "echo \"pedestal_v = $&pedestal_v\""]
