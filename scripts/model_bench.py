@@ -191,6 +191,22 @@ echo "row_far_q_step_v = $&far_q_step"
 """
 
 
+# Solver settings of the block decks, which run operating points alone
+# The DAC deck keeps gmin stepping, because source stepping leaves 1 pS on every node, which reads the unit
+# cell's 160 GOhm output resistance as 3 GOhm and moves the code voltage's supply gain by 3%. The offset
+# decks read millivolts across a 29 kOhm degeneration and take source stepping, which needs half the
+# iterations.
+DAC_SOLVER = """.control
+* solve with KLU, straight into gmin stepping
+option klu noopiter
+.endc"""
+
+OFFSET_SOLVER = """.control
+* solve with KLU, reaching each point by source stepping
+option klu noopiter gminsteps=0
+.endc"""
+
+
 def dac_supply_step():
     switches = [f"von{group}" for group in range(5)]
     lines = [".csparam model_supply = {vdd}", ".csparam model_supply_high = {vdd + 0.05}", ".control",
@@ -208,7 +224,7 @@ def dac_supply_step():
 
 
 def run_dac(folder):
-    body = bench_body("benches/dac.sp") + "\n" + dac_supply_step()
+    body = "\n".join([DAC_SOLVER, bench_body("benches/dac.sp"), dac_supply_step()])
     deck = write_deck(folder, "dac", "Model: edge DAC operating points", body)
     return simulate(folder, deck, DAC_NAMES)
 
@@ -233,6 +249,7 @@ def offset_body(dac, count):
              f".param pedestal_current = {dac['pedestal_current_ua'] * 1e-6:.6e}",
              f".include {ROOT / 'benches/parts/model_offset.spice'}"]
     lines += [f"xpixel{pixel} vdd 0 0 code 0 vbamp low low q pixel" for pixel in pixels]
+    lines += ["", OFFSET_SOLVER]
 
     lines += ["", ".control", "* read the pedestal and each degeneration voltage at code 0", "op",
               "let pedestal_v = v(code)", "echo \"pedestal_v = $&pedestal_v\""]
