@@ -69,27 +69,27 @@ def read_settle_run():
 def test_recorded_settle_run():
     print("parsing the recorded settling run")
     start, codes, loads, falls = write_code_sequence.parse_settle_run(read_settle_run())
-    assert start == 255
-    assert loads == [0, 555, 919]
-    assert falls == [254, 618, 982]
-    assert [codes[index] for index in falls] == [0, 64, 0]
-    assert codes[:3] == [254, 253, 252] and codes[253] == 1
-    assert codes[555:557] == [1, 2] and codes[919:921] == [63, 62]
-    assert len(codes) == 983 + write_code_sequence.SETTLE_IDLE_EDGES
+    assert start == 0
+    assert loads == [0, 544]
+    assert falls == [63, 607]
+    assert [codes[index] for index in falls] == [64, 0]
+    assert codes[:3] == [1, 2, 3] and codes[62] == 63
+    assert codes[543:546] == [64, 63, 62] and codes[606] == 1
+    assert len(codes) == 608 + write_code_sequence.SETTLE_IDLE_EDGES
 
 
 # Each garbled settling run must stop the writer
 @pytest.mark.parametrize("old, new", [
-    ("edge 100 code 154", "edge 100 code 152"),
-    ("edge 254 code 0 high_gain 1 busy 0", "edge 254 code 0 high_gain 1 busy 1"),
-    ("edge 253 code 1 high_gain 1 busy 1", "edge 253 code 1 high_gain 1 busy 0"),
-    ("edge 300 code 0 high_gain 1", "edge 300 code 0 high_gain 0"),
-    ("load 64\n", ""),
-    ("load 64\n", "load 65\n"),
-    ("edge 700 code 64 high_gain 1 busy 0\n", ""),
-    ("start code 255 high_gain 1 busy 0", "start code 254 high_gain 1 busy 0"),
-    ("edge 10 code 244 high_gain 1 busy 1", "edge 10 code 244 high_gain 1 busy 1\nwarning: x"),
-    ("edge 300 code 0 high_gain 1 busy 0", "edge 300 code 1 high_gain 1 busy 1"),
+    ("edge 30 code 31", "edge 30 code 33"),
+    ("edge 63 code 64 high_gain 1 busy 0", "edge 63 code 64 high_gain 1 busy 1"),
+    ("edge 62 code 63 high_gain 1 busy 1", "edge 62 code 63 high_gain 1 busy 0"),
+    ("edge 300 code 64 high_gain 1", "edge 300 code 64 high_gain 0"),
+    ("load 0\n", ""),
+    ("load 0\n", "load 1\n"),
+    ("edge 700 code 0 high_gain 1 busy 0\n", ""),
+    ("start code 0 high_gain 1 busy 0", "start code 1 high_gain 1 busy 0"),
+    ("edge 10 code 11 high_gain 1 busy 1", "edge 10 code 11 high_gain 1 busy 1\nwarning: x"),
+    ("edge 300 code 64 high_gain 1 busy 0", "edge 300 code 63 high_gain 1 busy 1"),
 ])
 def test_garbled_settle_run_fails(old, new):
     text = read_settle_run()
@@ -115,11 +115,15 @@ def test_settle_deck(tmp_path, monkeypatch):
     print("writing a settling deck from a five-edge run")
     output = tmp_path / "settle_sequence.spice"
     monkeypatch.setattr(write_code_sequence, "SETTLE_OUTPUT", str(output))
+    monkeypatch.setattr(write_code_sequence, "SETTLE_TARGETS", (0, 1))
     write_code_sequence.write_settle_deck(2, [1, 0, 0, 1, 1], [0, 3], [1, 3])
     text = output.read_text()
-    assert "compose settle_loads values 300e-9 450e-9\n" in text
-    assert "compose settle_falls values 352e-9 452e-9\n" in text
-    assert "let settle_end = 550e-9\n" in text
-    assert "vbit0 bit0 0 pwl(\n+ 0 0 302e-9 0 303e-9 {vdd} 352e-9 {vdd} 353e-9 0 452e-9 0 453e-9 {vdd}\n+ )\n" in text
-    assert "vbit1 bit1 0 pwl(\n+ 0 {vdd} 302e-9 {vdd} 303e-9 0\n+ )\nrbit1 bit1 code1 1k\n" in text
-    assert "vbit7 bit7 0 pwl(\n+ 0 0 550e-9 0\n+ )\n" in text
+    assert "compose settle_starts values 2 0\n" in text
+    assert "compose settle_loads values 4300e-9 4450e-9\n" in text
+    assert "compose settle_falls values 4352e-9 4452e-9\n" in text
+    assert ".param settle_last_fall = 4452e-9\n" in text
+    assert "let settle_end = 4550e-9\n" in text
+    assert ("vbit0 bit0 0 pwl(\n+ 0 0 4302e-9 0 4303e-9 {vdd} 4352e-9 {vdd} 4353e-9 0 4452e-9 0 "
+            "4453e-9 {vdd}\n+ )\n") in text
+    assert "vbit1 bit1 0 pwl(\n+ 0 {vdd} 4302e-9 {vdd} 4303e-9 0\n+ )\nrbit1 bit1 code1 1k\n" in text
+    assert "vbit7 bit7 0 pwl(\n+ 0 0 4550e-9 0\n+ )\n" in text

@@ -32,22 +32,20 @@ module settle_sequence_tb;
 
     always #(PERIOD / 2) clock = ~clock;
 
-    int start_code = 255;
-    int first_code = 0;
-    int second_code = 64;
-    int third_code = 0;
-    int idle_edges = 240;
+    int start_code = 0;
+    int first_code = 64;
+    int second_code = 0;
+    int idle_edges = 480;
 
     initial begin
         int edge_index;
         int idle_left;
-        int targets[3];
+        int targets[2];
         void'($value$plusargs("start=%d", start_code));
         void'($value$plusargs("first=%d", first_code));
         void'($value$plusargs("second=%d", second_code));
-        void'($value$plusargs("third=%d", third_code));
         void'($value$plusargs("idle=%d", idle_edges));
-        targets = '{first_code, second_code, third_code};
+        targets = '{first_code, second_code};
 
         // Reset, then settle at the start code
         repeat (3) @(negedge clock);

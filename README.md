@@ -149,7 +149,7 @@ signoff sim signoff/aboline.toml pixel --samples 0        # skip the mismatch sa
 | `row`, `row_uncompensated` | the whole row at code 255, one inject edge | near and far full-scale charge, near_far_error_pct, far ground rise, kit devices |
 | `code_change` | the whole row driven by the code register's own sequence (125 up to 129, a reload, down to 122) with the far pixel masked and inject low, then a direct jump from code 0 to 255 | step_charge_lsb (worst clock period), jump_charge_lsb |
 | `inl` | the whole row with its stand-ins merged, all 256 codes stepped in one transient | far_inl_lsb, far_dnl_rms_lsb |
-| `settle` | the far pixel on the row's lines and drop, the code register's own sequences 255 to 0, 0 to 64 and 64 to 0, inject after the wait that follows `busy`, against the same pixel held at the target | settle_error_lsb |
+| `settle` | the far pixel on the row's lines and drop, the code register's own sequences 0 to 64 and 64 to 0 in one transient, inject after the wait that follows `busy`, against the same pixel held at the target | settle_error_lsb |
 | `noise` | edge DAC, reference and one pixel at code 16, .noise in both steering states | inj_noise_uvrms |
 | `pixel` | one pixel at code 255 | fs_charge_fc, gsense_follow_mv |
 | `mask` | a masked and an enabled pixel at code 255 | masked_charge_lsb |
