@@ -896,18 +896,63 @@ The pixel's loop is slowest at code 0, so a pixel that has just been stepped dow
 part of the old current when ``busy`` falls. The ``settle`` bench (``benches/settle.sp``) measures what is
 left at the next inject edge. The code register's own sequence, from its Icarus run
 (``tests/logic/settle_sequence_tb.sv``, written into ``benches/parts/settle_sequence.spice`` by
-``scripts/write_code_sequence.py``), takes the code from 255 down to 0, up to 64 and down to 0 again, and
-holds each target for 300 clocks after ``busy`` falls. The bits drive the schematic edge with its decoder
-through 1 kOhm with 1 ns edges, and the edge drives the extracted far pixel through the row's code, sense,
-bias and inject lines (64 segments of 42 Ohm and 15 fF, as in ``scripts/gen_row.py``). One inject edge follows
-each target after ``inject_wait`` (``benches/parts/design.spice``), and its charge is read from 10 ns before
-the edge to 190 ns after it. Two more transients of the same run hold the same pixel at codes 0 and 64 from an
-operating point and inject once, and the pixel's own LSB is the difference of these two charges over 64. The
-bench prints each sequence's charge against the held pixel in LSB (``settle_255_to_0_lsb``,
-``settle_0_to_64_lsb``, ``settle_64_to_0_lsb``) and the largest size of the three as ``settle_error_lsb``,
-which the project's rows settle_error (every corner) and settle_error_samples (five mismatch samples at
-fast_hot) hold at 0.25 LSB. It also prints the pass source against the held pixel once a microsecond after
-``busy`` falls.
+``scripts/write_code_sequence.py``), starts at code 0, goes up to 64 and back down to 0, and holds each
+target for 480 clocks after ``busy`` falls. The bits drive the schematic edge with its decoder through
+1 kOhm with 1 ns edges, and the edge drives the extracted far pixel through the row's code, sense, bias and
+inject lines (64 segments of 42 Ohm and 15 fF, as in ``scripts/gen_row.py``).
+
+The whole bench is one transient from one operating point at code 0, with four inject edges. Each charge is
+read from 10 ns before its edge to 190 ns after it (``window_before``, ``window_after``), and each inject
+pulse lasts 2 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read
+     - Code
+     - Inject edge
+   * - pixel held at code 0
+     - 0
+     - 1 us after the operating point (``hold_inject``), 3.3 us before the first load
+   * - 0 to 64
+     - 64
+     - ``inject_wait`` after ``busy`` falls
+   * - pixel held at code 64
+     - 64
+     - twice ``inject_wait`` after ``busy`` falls, 4 us before the second load
+   * - 64 to 0
+     - 0
+     - ``inject_wait`` after ``busy`` falls, the end of the run
+
+The pixel's own LSB is the difference of the two held charges over 64, and the code LSB is the code voltage
+(``code`` less ``sense``) at the read held at 64 over 84. The bench prints each sequence's charge against the
+pixel held at its target in LSB (``settle_0_to_64_lsb``, ``settle_64_to_0_lsb``) and the larger size of the
+two as ``settle_error_lsb``, which the project's rows settle_error (every corner) and settle_error_samples
+(five mismatch samples at fast_hot) hold at 0.25 LSB. It also prints the pass source against the held pixel
+once a microsecond after ``busy`` falls and the number of time points (``time_points``). It stops with
+``Error:`` when the sequence is not 0, 64, 0, when a measure did not run, when a code voltage is more than
+1 LSB from (code + 20) LSB, when an inject pulse ends less than 1 us before the next load or read, or when
+no time point sits on an inject edge.
+
+The step down from 64 is as hard as the one down from 255. The pass source lags a 20 LSB a microsecond ramp
+by a fixed amount once the ramp has run for a few time constants, so the lag when ``busy`` falls depends on
+the last steps of the ramp and not on where it started. Sample 2 at fast_hot, run with the earlier bench,
+which also ran 255 to 0, traced the pass source after 255 to 0 and after 64 to 0 within 2% of each other at
+every 1 us step: 9.49 and 9.33 LSB at 1 us, 0.077 and 0.074 LSB at 9 us, with charges of 0.0372 and
+0.0384 LSB. The step up to 64 is kept as the case that ends on the loop at code 64.
+
+The read held at 64 comes 20 us after ``busy`` falls, where the 0 to 64 lag has long decayed. With
+``held_check`` set to 1 the bench runs a second transient that holds the same pixel at code 64 from its own
+operating point, injects 1 us later with the same charge window, and prints both differences. At fast_hot,
+sample 2, on a copy of the sign-off run folder's deck with ``.param held_check = 1`` added:
+
+=========================================  =========================================
+Figure                                     Pixel held from its operating point less
+                                           the read held at 64 (LSB)
+=========================================  =========================================
+charge (``held_check_charge_lsb``)         0.00003
+pass source (``held_check_source_lsb``)    -0.0001
+=========================================  =========================================
 
 The row's stand-ins have no amplifier, so they put nothing on the code and sense lines. The real row has 64
 pixels there, and the far pixel netlist (``benches/parts/far_pixel_netlist.spice``) gives each of taps 1 to 63
@@ -920,42 +965,178 @@ Every pixel follows the same code, so after a code change the whole row lags as 
 supply and ground segment of the far pixel netlist is therefore 1.5 Ohm times the number of pixels beyond it
 and carries this pixel's current alone, 3,120 Ohm in all on each rail. Each tap then sits where it sits in a
 row of pixels that all draw what this one draws, at every instant of the settling. The bench prints the far
-ground rise at code 255 before the first edge and at code 0 in the held run: 39.7 and 11.8 mV at tt, 39.2 and
-11.7 mV at slow_cold, 40.2 and 12.0 mV at fast_hot. The design values in ``benches/parts/design.spice`` are
-41.6 and 11.8 mV, the code-0 value raised from 10.6 mV for the doubled pedestal, which the ``loop`` bench
-uses for the far pixel at code 0 (72.4 deg at fast_hot after the change).
+ground rise at the two held reads (``far_ground_zero_mv``, ``far_ground_64_mv``): 11.8 and 18.8 mV at tt,
+11.7 and 18.6 mV at slow_cold, 12.0 and 19.1 mV at fast_hot. The earlier bench read 39.7, 39.2 and 40.2 mV at
+code 255. The design values in ``benches/parts/design.spice`` are 41.6 mV at code 255 and 11.8 mV at code 0,
+the code-0 value raised from 10.6 mV for the doubled pedestal, which the ``loop`` bench uses for the far pixel
+at code 0 (72.4 deg at fast_hot after the change).
 
 The charge is read 190 ns after the edge, because a photon-counting front end shapes in about 100 ns, and a
 later window lets the pixel settle during the window itself. The held pixel's charge rings by about 0.3 LSB
-over the first microseconds after the edge, the same way in both runs, so the difference is not affected. At
-fast_hot with a 5 us wait, a window of 990 ns read 0.14 LSB where 190 ns reads 0.29 LSB.
+over the first microseconds after the edge, the same way at every read, so the difference is not affected.
+At fast_hot with a 5 us wait, a window of 990 ns read 0.14 LSB where 190 ns reads 0.29 LSB.
+
+Measurement error and run time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench's solver settings, and those of the reference run that checks them, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Bench
+     - Reference
+   * - Device bypass
+     - off
+     - off
+   * - reltol
+     - 1e-3 (the default)
+     - 1e-5
+   * - Integration
+     - trapezoidal with xmu 0.45
+     - trapezoidal (xmu 0.5)
+   * - Breakpoints
+     - merged within 2 ns (minbreak)
+     - all
+   * - trtol
+     - 5 (``set xtrtol=5``)
+     - 1, as ngspice sets it when XSPICE devices are present
+   * - Step limit
+     - 500 ns
+     - 100 ns
+
+The inject drive has extra corners at the same level 10, 30, 70, 130 and 190 ns after each edge and 10 ns
+before it, so that both ends of each charge window fall on time points and the steps stay short inside it.
+The reference is the same deck with ``solver_reference`` at 1. It was run once, at fast_hot on sample 2
+(offset -6.1 mV), on a copy of the deck of ``signoff sim signoff/aboline.toml settle -j 2`` from its
+``fast_hot_sample_2`` folder with ``.param solver_reference = 1`` added before ``.end``, by
+``ngspice -b run.sp`` in that folder with the run's ``.spiceinit``. It took 12,714 time points and 702 CPU
+seconds.
+
+=========================================  ============  ============  ===========
+Figure, fast_hot sample 2                  Bench         Reference     Difference
+=========================================  ============  ============  ===========
+Pixel's LSB (aC)                           14.033        14.032        0.001
+Far ground at code 0 (mV)                  10.894        10.894        0
+Far ground at code 64 (mV)                 17.837        17.837        0.000
+0 to 64, charge (LSB)                      -0.0013       -0.0011       -0.0002
+0 to 64, pass source at the edge (LSB)     -0.0023       -0.0023       0.0000
+64 to 0, charge (LSB)                      0.0402        0.0384        0.0018
+64 to 0, pass source at the edge (LSB)     0.0448        0.0428        0.0020
+64 to 0, source 1 us after ``busy`` (LSB)  9.445         9.313         1.4%
+64 to 0, source 5 us after ``busy`` (LSB)  0.7096        0.6931        2.4%
+64 to 0, source 9 us after ``busy`` (LSB)  0.0766        0.0735        4.3%
+0 to 64, source 1 us after ``busy`` (LSB)  -5.360        -4.952        8.2%
+0 to 64, source 5 us after ``busy`` (LSB)  -0.0160       -0.0161       -0.6%
+=========================================  ============  ============  ===========
+
+The bench reads the settling error 0.002 LSB high, 5% of the worst figure and under 1% of the limit. Its
+trace of the pass source after 64 to 0 stands 1.4% above the reference's at 1 us and 4.3% at 9 us. The
+difference at 1 us comes from the ramp, and a 250 ns step limit moved the trace by under 1%. The trace is
+linear interpolation between time points, which reads the fast settling at code 64 high at 1 us.
+
+The earlier bench spent about 31 time points on each of its 383 clocks of code change. The trials below
+were run by hand on the fast_hot sample 2 deck, one ngspice each, with ``rusage all`` around the run. Their
+CPU times were taken with the machine's load between 5 and 11, and shift with it by up to a factor of two,
+so the count of time points is the firmer measure. Every trial before the window corners read the charge
+window on steps that LTE chose alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Time points
+     - CPU seconds
+     - 0 to 64 (LSB)
+     - 64 to 0 (LSB)
+   * - earlier bench, 255 to 0, 0 to 64, 64 to 0 and two held runs, bypass on, reltol 3e-4, trtol 1, 100 ns
+     - 15,033 + 90 + 89
+     - 790
+     - -0.0048
+     - 0.0384
+   * - one transient, old settings
+     - 5,772
+     - 324
+     - 0.0013
+     - 0.0418
+   * - minbreak, xmu 0.45, trtol 10, 1 us, no window corners
+     - 1,012
+     - 95
+     - -0.123
+     - -0.263
+   * - the same with xmu 0.5
+     - 975
+     - 90
+     - -5.62
+     - -2.02
+   * - minbreak, xmu 0.45, trtol 1, 1 us, no window corners
+     - 1,612
+     - 128
+     - -0.0090
+     - 0.0428
+   * - window corners, trtol 10, 1 us
+     - 1,130
+     - 98
+     - 0.0485
+     - 0.0386
+   * - window corners, trtol 10, 500 ns
+     - 1,159
+     - 92
+     - 0.0185
+     - 0.0401
+   * - window corners, trtol 3, 1 us
+     - 1,362
+     - 104
+     - -0.0038
+     - 0.0388
+   * - window corners, trtol 5, 500 ns (the bench)
+     - 1,241
+     - 109
+     - -0.0013
+     - 0.0402
+   * - window corners, trtol 5, 250 ns
+     - 1,285
+     - 99
+     - -0.0013
+     - 0.0398
+   * - reference
+     - 12,714
+     - 702
+     - -0.0011
+     - 0.0384
+
+Of the bench's 1,241 points at fast_hot sample 2, 884 fall in the two ramps (7 a clock, set by the restart
+after each code step's breakpoint), about 45 in each charge window, about 20 after each pulse's fall and 22
+in each 10 us wait.
+A run costs about 10 s of netlist expansion, 17 to 26 s of operating point (1,676 Newton iterations through
+dynamic and then true gmin stepping) and 75 to 92 s of transient at about 15 ms an iteration, almost all of
+it loading the edge's DAC array. The earlier bench also ran two more operating points for its held runs,
+about 30 s each.
 
 Failures met
 ~~~~~~~~~~~~
 
 The first run stepped the code by two LSB every other clock. ngspice's ``alter`` takes fewer than about 1,000
-words, and bit 0 of the sequence needs over 1,500, so ``alter: too many args`` left bit 0 at its last DC
+words, and bit 0 of the sequence needed over 1,500, so ``alter: too many args`` left bit 0 at its last DC
 value. The generated file now holds the bit drives as netlist PWL sources. The shared code check
-(``benches/parts/code_bits.spice``) declares its own bit sources, so the settle bench reads the LSB from the
-settled code 255 before the first edge and stops with ``Error:`` when the code at an inject edge or in a held
-run is more than 1 LSB from (code + 20) LSB.
+(``benches/parts/code_bits.spice``) declares its own bit sources, so the settle bench takes its code LSB from
+the code voltage at the read held at 64 and stops with ``Error:`` when the code at an inject edge is more than
+1 LSB from (code + 20) LSB.
 
 ``compose`` reads a list of negative values as one expression, so ``compose x values -1.5 -2.5`` makes a
 scalar of -4. The bench keeps each charge as a named scalar in the ``const`` plot, which every later analysis
 can read.
 
-At the default tolerance the 0 to 64 sequence read -0.057 LSB at fast_hot with a 12 us wait, while its pass
-source was within 0.001 LSB of the held pixel's. The pass source at code 64 sits near 81 mV and converges to
-about reltol times that, 0.08 LSB at the default. The same run at ``reltol=1e-4`` without bypass read -0.0001
-LSB, and at ``reltol=3e-4`` -0.005 LSB, with the 255 to 0 and 64 to 0 sequences within 0.0005 LSB of the tight
-run. The bench runs at 3e-4, which costs about 1.2 times the default against 1.5 times for 1e-4 (233 s and 292
-s of CPU for the two runs side by side). Device bypass (``bypass=1`` at 1e-4) found a false operating point in
-both held runs, and the bench's code check stopped it with ``Error:``. These runs were made on copies of the
-bench's deck from ``signoff sim signoff/aboline.toml settle --corner fast_hot`` with only the ``option`` line
-changed.
+With device bypass at the default tolerance the 0 to 64 sequence read -0.057 LSB at fast_hot with a 12 us
+wait, while its pass source was within 0.001 LSB of the held pixel's. A bypassed device keeps its current to
+within reltol, and the pass source at code 64 sits near 81 mV, so it converged only to about 0.08 LSB. The
+earlier bench ran at ``reltol=3e-4`` with bypass for this reason, and bypass at 1e-4 found a false operating
+point in both of its held runs, which the code check stopped with ``Error:``. The bench now runs without
+bypass at the default reltol, and its 0 to 64 figure is within 0.0002 LSB of the reference.
 
-With the datasheet's wait of 5 us the bench missed the row at fast_hot (``signoff sim signoff/aboline.toml
-settle --corner fast_hot``):
+With the datasheet's wait of 5 us the earlier bench missed the row at fast_hot (``signoff sim
+signoff/aboline.toml settle --corner fast_hot``):
 
 ========  ===============  ==============  ===============
 Wait      255 to 0 (LSB)   0 to 64 (LSB)   64 to 0 (LSB)
@@ -963,7 +1144,7 @@ Wait      255 to 0 (LSB)   0 to 64 (LSB)   64 to 0 (LSB)
 5 us      0.293            -0.067          0.270
 ========  ===============  ==============  ===============
 
-This run was at the default tolerance, so its 0 to 64 figure is mostly solver noise.
+This run was at the default tolerance with bypass, so its 0 to 64 figure is mostly solver noise.
 
 The cause is the loop at code 0. The doubled pedestal raised the far pixel's unity-gain frequency at code 0 to
 104 kHz at fast_hot (``signoff sim signoff/aboline.toml loop --corner fast_hot``) and 144 kHz at slow_cold,
@@ -973,13 +1154,13 @@ and settles more slowly. The upward sequence is not affected, because the loop a
 LSB in 5 us. Approaching every target from below cannot help at code 0, and a faster low-code loop would need
 the pixel core and its layout, so the wait is lengthened.
 
-The wait was chosen from the pass source's lag behind the held pixel (in LSB) after the 255 to 0 sequence at
-fast_hot, with ``inject_wait`` at 12 us (``signoff sim signoff/aboline.toml settle --corner fast_hot --samples
-8 -j 2``, stopped after five samples). The last case adds 10.2 mV in series with the far pixel's ``sense`` pin
-in a copy of the deck, which lowers its current at code 0 as an offset of -10.2 mV would. That is 3.9 sigma of
-the extracted pixel's offset at fast_hot, whose sigma is 2.65 mV over 100 samples (``signoff sim
-signoff/aboline.toml offset --corner fast_hot``, -7.7 to +5.8 mV, 84 s of CPU). The offset is the held pixel's
-pass source less its code voltage at code 0.
+The wait was chosen with the earlier bench from the pass source's lag behind the held pixel (in LSB) after
+the 255 to 0 sequence at fast_hot, with ``inject_wait`` at 12 us (``signoff sim signoff/aboline.toml settle
+--corner fast_hot --samples 8 -j 2``, stopped after five samples). The last case adds 10.2 mV in series
+with the far pixel's ``sense`` pin in a copy of the deck, which lowers its current at code 0 as an offset of
+-10.2 mV would. That is 3.9 sigma of the extracted pixel's offset at fast_hot, whose sigma is 2.65 mV over
+100 samples (``signoff sim signoff/aboline.toml offset --corner fast_hot``, -7.7 to +5.8 mV, 84 s of CPU).
+The offset is the held pixel's pass source less its code voltage at code 0.
 
 ====================  ============  ======  ======  ======  ======  ======================
 Pixel                 Offset (mV)   5 us    8 us    10 us   11 us   Time constant, 5-8 us
@@ -997,38 +1178,61 @@ The charge error is close to the lag 0.19 us after the edge. A wait of 10 us (``
 0.12 LSB for the pixel at -3.9 sigma, half the row, and 0.01 LSB for the nominal pixel. A wait of 8 us would
 leave 0.29 LSB there. The datasheet's rule becomes 10 us after ``busy`` falls.
 
+The first trials of the one-transient bench took the ``inl`` bench's settings, trtol 10 with a 1 us step
+limit. The pass source at each inject edge came within 0.002 LSB of the reference, but the charges read
+-0.123 LSB (0 to 64) and -0.263 LSB (64 to 0) where the reference reads -0.001 and 0.038, and -5.6 and -2.0
+LSB with plain trapezoidal steps. The charge 190 ns after the edge rests on how the ringing after the edge is
+integrated. The steps that LTE chooses at trtol 10 depend on what came before each edge, so the error does
+not cancel between a sequence and its held read. The inject drive now
+carries corners through each window and the bench runs at trtol 5. At trtol 10 the corners still left the
+0 to 64 figure 0.049 LSB off with a 1 us limit and 0.019 LSB with 500 ns.
+
+The first ``held_check`` run read the pixel held at 64 from its operating point 0.197 LSB above the read in
+the transient, with the pass sources within 0.0001 LSB. Its inject drive had no window corners, while the
+transient's had. With the same corners the two agree within 0.00003 LSB.
+
+The trial with a 250 ns step limit stopped with ``Error:``, from a check that then covered the first code step
+of each load as well as the inject edges. A time point had landed 0.48 ns before the first step of the first
+load, within minbreak, so ngspice dropped that breakpoint and the decoder saw the new code one clock late.
+One clock's delay 13 us before the read is harmless, so the check now covers the inject edges alone. The
+corner 10 ns before each edge leads into it in fixed steps (-9, -7, -3 and 0 ns in every run examined), so a
+time point cannot land just before the edge unless it also landed just before that corner.
+
+Spice3 gmin stepping (``option gminsteps=10``) found the operating point at fast_hot sample 2 in 721 Newton
+iterations in place of 1,676, which would save about 10 s a run. At tt and slow_cold it failed and fell back
+on source stepping, and at tt both figures moved by about 0.004 LSB (0.0021 to -0.0023 for 0 to 64, 0.0023 to
+-0.0017 for 64 to 0), although both reads of the 0 to 64 figure come more than 17 us after the start. Where
+the start leaves so lasting a mark was not traced. The bench keeps the default operating point, and figures
+under about 0.004 LSB are within the operating point's own error.
+
 Settling record
 ~~~~~~~~~~~~~~~
 
-With the 10 us wait and ``reltol=3e-4`` every run holds the rows with a wide margin (``signoff sim
-signoff/aboline.toml settle --corner C --samples 0 -j 1`` for tt and slow_cold, and ``signoff sim
-signoff/aboline.toml settle --corner fast_hot --samples 2 -j 1`` for fast_hot and its samples). The figures
-are in LSB of the pixel's own charge, whose LSB is given in aC.
+With the 10 us wait every run holds the rows with a wide margin (``signoff sim signoff/aboline.toml settle
+-j 2``, each row at its own corners, as in CI). The figures are in LSB of the pixel's own charge, whose LSB is
+given in aC. The last column is the worst of the earlier bench, which also ran 255 to 0 at reltol 3e-4 with
+device bypass, where it was recorded.
 
-=====================  =========  ========  =========  ========  ===========  ==========================
-Run                    LSB (aC)   255 to 0  0 to 64    64 to 0   Worst        CPU
-=====================  =========  ========  =========  ========  ===========  ==========================
-tt                     19.49      -0.0058   -0.0056    0.0023    0.0058       285 s
-slow_cold              25.59      -0.0046   -0.0154    0.0016    0.0154       315 s
-fast_hot               14.32      0.0099    -0.0059    0.0086    0.0099       1,298 s for the three
-fast_hot sample 1      14.05      0.0049    -0.0088    0.0048    0.0088       fast_hot runs
-fast_hot sample 2      14.03      0.0372    -0.0048    0.0384    0.0384
-=====================  =========  ========  =========  ========  ===========  ==========================
+=====================  =========  =========  ========  ===========  ===========  ============
+Run                    LSB (aC)   0 to 64    64 to 0   Worst        Time points  Earlier worst
+=====================  =========  =========  ========  ===========  ===========  ============
+tt                     19.49      0.0021     0.0023    0.0023       1,206        0.0058
+slow_cold              25.59      -0.0017    0.0017    0.0017       1,267        0.0154
+fast_hot               14.32      -0.0012    0.0096    0.0096       1,235        0.0099
+fast_hot sample 1      14.05      -0.0013    0.0050    0.0050       1,240        0.0088
+fast_hot sample 2      14.03      -0.0013    0.0402    0.0402       1,241        0.0384
+fast_hot sample 3      14.35      -0.0010    0.0218    0.0218       1,221
+fast_hot sample 4      14.48      -0.0033    0.0050    0.0050       1,214
+fast_hot sample 5      14.03      -0.0033    0.0093    0.0093       1,210
+=====================  =========  =========  ========  ===========  ===========  ============
 
-Sample 2 has an offset of -6.1 mV (-2.3 sigma at fast_hot), and its lag of 0.71 LSB at 5 us would have missed
-the row by about 0.4 LSB at the old wait, so the two samples are enough to catch a wait that is too short. The
-0 to 64 figures and all figures under about 0.02 LSB are within the solver's noise at this tolerance.
-
-The bench costs more than its aim of about 15 CPU minutes in CI. These five runs took 1,898 s of CPU (32
-minutes) with the machine's load near 3, and a run took 233 s when the machine was quieter, about 19 minutes
-for the five. The edge's DAC array of 1,020 kit devices takes 19 s of the 27 s of expansion and over 90% of
-the transient's load time (a copy of the deck without the array ran its transient 11 times faster). Each clock
-costs about 31 time points, because every event of the XSPICE decoder forces an analog step and each
-breakpoint restarts the step at a tenth of the gap to the next one. The three sequences take 383 clocks, so a
-run holds about 15,000 points whatever the wait, and a longer step limit saves nothing. Device bypass is no
-way out, since it found a false operating point. Two mismatch samples are the fewest that still include a pixel
-with a negative offset. Once the ``inl`` bench fell from about 115 to about 25 CPU minutes in CI (see INL
-measurement error and run time below), the row took five samples, which the sign-off's seeds 1 to 5 give.
+The eight runs took 783 s of CPU, 98 s a run with the sign-off's own work, and 400 s on two cores with the
+machine's load near 5. The earlier bench took 4 to 6 CPU minutes a run on the machine of the run-time
+table, which is about 1.5 times faster than this one, and 790 s here for sample 2 with the load near 10, with
+15,212 time points. Sample 2 has an offset of -6.1 mV (-2.3 sigma at fast_hot), and its lag of 0.71 LSB at
+5 us would have missed the row by about 0.4 LSB at the old wait, so the five samples catch a wait that is too
+short. The 0 to 64 figures are below 0.004 LSB in every run, and
+these and the tt and slow_cold figures are within the bench's own error.
 
 INL measurement error and run time
 ----------------------------------
