@@ -43,6 +43,12 @@ save v(code) v(sense) v(xfar.src) v(grow_64) v(hg)
 * about 6 s a point on this row, so the codes are stepped in time instead.
 alter @vinject[pulse] = [ 0 0 1 1n 1n 1 2 ]
 
+* let the decoder's input bridge take each bit edge in one Newton iteration
+* XSPICE limits a code model's analog input to a change of 0.1 V or 25% an iteration, so every bit
+* edge cost the whole row about ten iterations. The bits come through 1 kOhm from ideal sources and
+* feed nothing back, so lifting the limit changes no converged value.
+option convstep=1e3 convabsstep=1e3
+
 * choose the solver settings
 * Device bypass stays off, because a bypassed device keeps its last current to within reltol, about
 * 0.27 LSB of the far pixel's 265. The bench merges the decoder's breakpoints within 2 ns (minbreak),
@@ -66,18 +72,26 @@ repeat 2
   * sample each code 10 ns before the end of its step
   * The far pixel settles with a time constant near 1 us, so each code is read as late as it holds.
   * The end of the step is a time point (a corner of the bits' pulses), so the sample rests almost
-  * wholly on it. The offset keeps code 255's sample inside the run, where a failed measure would
-  * keep code 254's value, and is 10 ns because $& passes the time with six digits.
+  * wholly on it. The offset keeps code 255's sample inside the run, and is 10 ns because $& passes
+  * the time with six digits.
+  * A failed measure keeps its last value, so each one starts from -1e9 and is checked.
   let far_volts = vector(256)
   let code_volts = vector(256)
   let code_line = vector(256)
   let index = 0
   while index < 256
     let sample_time = index * 5u + 22.5u - 10n
+    let far_now = -1e9
+    let ground_now = -1e9
+    let code_now = -1e9
+    let sense_now = -1e9
     meas tran far_now find v(xfar.src) at=$&sample_time
     meas tran ground_now find v(grow_64) at=$&sample_time
     meas tran code_now find v(code) at=$&sample_time
     meas tran sense_now find v(sense) at=$&sample_time
+    if (far_now < -1e8) | (ground_now < -1e8) | (code_now < -1e8) | (sense_now < -1e8)
+      echo "Error: code $&index was not read at $&sample_time s"
+    end
     let far_volts[index] = far_now - ground_now
     let code_volts[index] = code_now - sense_now
     let code_line[index] = code_now
@@ -89,7 +103,11 @@ repeat 2
   let index = 1
   while index < 256
     let check_time = index * 5u + 18u
+    let code_soon = -1e9
     meas tran code_soon find v(code) at=$&check_time
+    if code_soon < -1e8
+      echo "Error: the arrival of code $&index was not read at $&check_time s"
+    end
     let arrival = (code_soon - code_line[index - 1]) / (code_line[index] - code_line[index - 1])
     if arrival < 0.5
       let late_codes = late_codes + 1
@@ -111,8 +129,13 @@ let codes = vector(256)
 
 * check the code voltage at codes 0 and 255 against (code + pedestal) LSB
 * The pedestal counts twice as many LSB with hg low, where the unit current halves.
+let gain_zero = -1e9
+let gain_full = -1e9
 meas tran gain_zero find v(hg) at=22.25u
 meas tran gain_full find v(hg) at=1.29725m
+if (gain_zero < -1e8) | (gain_full < -1e8)
+  echo "Error: the gain select was not read at code 0 or code 255"
+end
 let pedestal_zero = 2 * pedestal_units
 if gain_zero > vdd_level / 2
   let pedestal_zero = pedestal_units
