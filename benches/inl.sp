@@ -53,13 +53,14 @@ option convstep=1e3 convabsstep=1e3
 * Device bypass stays off, because a bypassed device keeps its last current to within reltol, about
 * 0.27 LSB of the far pixel's 265. The bench merges the decoder's breakpoints within 2 ns (minbreak),
 * so one step spans each code change, damps the trapezoidal ringing of that step (xmu 0.45) and sets
-* trtol to 10, where XSPICE devices would cut it to 1 (xtrtol). The reference keeps every breakpoint,
+* trtol to 50, where XSPICE devices would cut it to 1 (xtrtol). Below 50 the doubled step after every
+* code change failed its truncation check and was taken again. The reference keeps every breakpoint,
 * the plain trapezoidal rule and a 1 us step limit, at reltol 1e-5.
 if solver_reference > 0
   option klu bypass=0 reltol=1e-5
 else
   option klu bypass=0 minbreak=2n xmu=0.45
-  set xtrtol=10
+  set xtrtol=50
 end
 
 * run, and run once more with trtol 7 if a code arrived late
