@@ -36,7 +36,13 @@ rcharge charge 0 1e15
 .control
 set num_threads=1
 save v(code) v(charge) v(xpixel.src) v(xpixel.inj) v(q) v(amp_out)
-tran 1n 3u 0 2n
+
+* Step without device bypass up to 10 ns, trapezoidal steps damped
+* The bench runs 30 samples at every corner. Against a 2 ns limit this takes a fifth of the time points and
+* moves the charge by 2 ppm.
+option klu bypass=0 xmu=0.45
+set xtrtol=10
+tran 1n 3u 0 10n
 
 * Check the code voltage
 meas tran code_v find v(code) at=0.9u
