@@ -6,6 +6,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -44,6 +45,19 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 # Size the die for its 532 pins, which need about 725 um of edge; the cells fill an eighth of it
 export DIE_AREA = 0 0 200 200
 export CORE_AREA = 10 10 190 190
+
+# Spread the cells and pad each by two sites
+# The logic fills an eighth of the core, so the room is free, and the detailed router then has far
+# fewer met1 shorts to clear and needs about half its stock CPU time.
+export PLACE_DENSITY = 0.40
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+
+# Route on the pin access that global routing found and kept up to date, since computing it again
+# costs as much as the routing. These arguments replace the stock ones, so the iteration limit and
+# report step are restated. A diode from the router's antenna repair would have no access point, and
+# the second routing pass would stop with DRT-0218, so drop -no_pin_access if that ever happens.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 export POST_FINAL_REPORT_TCL = {work}/corner_slack.tcl
 """
@@ -87,6 +101,9 @@ class FlowError(Exception):
 
 
 def write_inputs():
+    # Clear the last run, since the flow's Makefile does not see a change to config.mk
+    for folder in ("objects", "results", "logs", "reports"):
+        shutil.rmtree(os.path.join(WORK, folder), ignore_errors=True)
     os.makedirs(WORK, exist_ok=True)
     libraries = "\n".join(f"export {name.upper()}_LIB_FILES = {LIBERTY}/{library}"
                           for name, library in CORNERS.items())
@@ -114,6 +131,15 @@ def run_flow(cores):
             if re.match(r"(Running|Elapsed time|\[ERROR)", line):
                 print(line.rstrip(), flush=True)
         return process.wait()
+
+
+def route_hint():
+    try:
+        with open(os.path.join(WORK, "flow.log")) as handle:
+            stopped = "DRT-0218" in handle.read()
+    except OSError:
+        return ""
+    return " (a routed diode lacks pin access, see DETAILED_ROUTE_ARGS)" if stopped else ""
 
 
 def read_text(path):
@@ -185,7 +211,7 @@ def main():
             write_inputs()
             print("running the flow", flush=True)
             if run_flow(arguments.cores) != 0:
-                raise FlowError(f"the flow failed, see {WORK}/flow.log")
+                raise FlowError(f"the flow failed, see {WORK}/flow.log{route_hint()}")
             print(f"flow done in {time.time() - start:.0f} s", flush=True)
 
         # Read the reports

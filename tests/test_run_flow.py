@@ -3,6 +3,7 @@
 import importlib.util
 import json
 import os
+import re
 import sys
 
 import pytest
@@ -119,12 +120,27 @@ def test_missing_report_fails(monkeypatch, capsys, tmp_path, missing):
     assert "setup_slack_ns" not in output
 
 
-def test_failed_flow_fails(monkeypatch, capsys, tmp_path):
+@pytest.mark.parametrize("error, hint", [("GPL-0001", False), ("DRT-0218", True)])
+def test_failed_flow_fails(monkeypatch, capsys, tmp_path, error, hint):
     flow_home = tmp_path / "flow"
     flow_home.mkdir()
-    (flow_home / "Makefile").write_text("all:\n\t@echo '[ERROR GPL-0001] stopped'\n\t@exit 2\n")
+    (flow_home / "Makefile").write_text(f"all:\n\t@echo '[ERROR {error}] stopped'\n\t@exit 2\n")
     monkeypatch.setenv("FLOW_HOME", str(flow_home))
     assert run_main(monkeypatch, tmp_path / "work") == 1
     output = capsys.readouterr().out
     assert "Error: the flow failed" in output
+    assert ("lacks pin access" in output) == hint
     assert (tmp_path / "work" / "config.mk").exists()
+
+
+# Stock route limits restated
+def test_route_arguments(monkeypatch, tmp_path):
+    monkeypatch.setattr(run_flow, "WORK", str(tmp_path))
+    (tmp_path / "results").mkdir()
+    run_flow.write_inputs()
+    assert not (tmp_path / "results").exists()
+    config = (tmp_path / "config.mk").read_text()
+    arguments = re.search(r"^export DETAILED_ROUTE_ARGS = (.*)$", config, re.M).group(1).split()
+    assert arguments[arguments.index("-droute_end_iter") + 1] == "64"
+    assert arguments[arguments.index("-drc_report_iter_step") + 1] == "5"
+    assert "-no_pin_access" in arguments
