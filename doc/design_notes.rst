@@ -261,6 +261,102 @@ per-corner slack hook returns seconds, and the first reader printed 0.000 ns. It
 checks the result against the flow's own worst slack. A reset set by a variable initialiser produced no edge
 at time 0, so the reset test found every output unknown until reset was driven at 1 ns.
 
+The flow's CPU time was then cut from 347 s to 212 s at one thread, both runs on a lightly loaded machine.
+With the stock settings most of it went to two things. Pin access was computed twice, once in global routing
+and again at the start of detailed routing, and took 65 s each time. That time does not depend on the
+floorplan, because the access points are found once for each of the 77 unique cell placements (a master in
+one orientation). The detailed router then spent 117 s in five passes clearing the met1 shorts in the cluster
+that the stock placement density of 0.6 packs into the middle of the core.
+
+Detailed routing now reuses the access points that global routing found and kept up to date through its own
+repairs (``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``). On the same placement it went through exactly the same
+violation counts as with its own pin access. The cells are placed at a density of 0.40 with two sites of
+padding on each side, which the nearly empty core can spare, and the router then needs four passes and about
+half the CPU time. Note that the router's antenna repair runs detailed routing again with the same arguments,
+and a diode it inserts has no access point. That run stops with DRT-0218, and ``scripts/run_flow.py`` names
+the cause in its error. It happened at a density of 0.35, and you should drop ``-no_pin_access`` if it ever
+happens with the settings in use.
+
+CPU time moves with the machine's load by up to a factor of 1.5, so the table gives the pin access in global
+routing, a fixed piece of work, as a yardstick. A trial that changed only routing reran the detailed route
+step, and one that changed placement reran the flow from placement on, which leaves out about 20 s of
+synthesis and floorplan. Setup and hold slack are the worst over the slow and fast corners, and every run
+ended with no routing or antenna violation unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+     - Pin access
+     - Detailed route
+     - Violations by pass
+     - Setup, hold slack
+   * - Stock settings, whole flow, heavier load
+     - 532 s
+     - 98 s
+     - 295 s (88 s of it pin access)
+     - 430, 222, 244, 8, 0
+     - 32.99, 0.099 ns
+   * - Reused pin access, routing only
+     - 197 s
+     - 98 s
+     - 191 s
+     - 430, 222, 244, 8, 0
+     - same placement
+   * - Density 0.35, from placement
+     - 263 s
+     - 85 s
+     - 121 s
+     - 309, 168, 181, 10, 0
+     - stopped (DRT-0218 after a diode)
+   * - Density 0.45, from placement
+     - 235 s
+     - 66 s
+     - 99 s
+     - 376, 200, 235, 6, 0
+     - 32.70, 0.104 ns, one max slew violation
+   * - Density 0.50, from placement
+     - 340 s
+     - 89 s
+     - 163 s
+     - 469, 203, 244, 84, 0
+     - 33.22, 0.111 ns
+   * - Density 0.40, from placement
+     - 327 s
+     - 86 s
+     - 151 s
+     - 339, 233, 200, 19, 0
+     - 32.93, 0.106 ns
+   * - Density 0.40, one site of padding
+     - 245 s
+     - 81 s
+     - 81 s
+     - 268, 85, 100, 0
+     - 32.72, 0.108 ns
+   * - Density 0.40, two sites of padding
+     - 175 s
+     - 57 s
+     - 60 s
+     - 247, 86, 93, 0
+     - 33.26, 0.097 ns
+   * - Kept settings, ``signoff sim signoff/aboline.toml flow -j 1``
+     - 212 s
+     - 60 s
+     - 67 s
+     - 247, 86, 93, 0
+     - 33.26, 0.097 ns
+   * - Stock settings again, whole flow, same load
+     - 347 s
+     - 67 s
+     - 182 s (65 s of it pin access)
+     - 430, 222, 244, 8, 0
+     - 32.99, 0.099 ns
+
+The kept settings are those of the last but one row, whose run is in ``build/flow_final``. Its max slew, capacitance and fanout
+violations are all 0, as they are with the stock settings. The trial at a density of 0.45 was rejected for its
+slew violation (2 ps over the 1.49 ns limit at the slow corner) although the bench does not check it.
+
 Model bench
 -----------
 
