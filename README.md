@@ -165,7 +165,9 @@ Charge is the integral of the total current leaving a pixel's `q` into its charg
 0 V ammeter and integrated on a 1 fF bench capacitor, from just before the inject edge until the amplifier
 has settled. A bench that sets a code also runs operating points at code 0 and code 255 and stops with
 `Error:` when its code voltage is more than 1 LSB from (code + 20) LSB with `hg` high, or (code + 40) LSB
-with `hg` low, the LSB taken from the code-255 voltage. The pedestal, the design LSB and the far row drop that
+with `hg` low, the LSB taken from the code-255 voltage. The `settle` bench runs no such operating points and
+checks the code voltage at each inject edge of its one transient instead, the LSB taken from the code-64
+voltage. The pedestal, the design LSB and the far row drop that
 the benches use are defined once, in `benches/parts/design.spice`.
 
 The row netlists hold 64 supply and 64 ground segments of 1.5 Ohm, 64-segment RC estimates on the code, sense,
