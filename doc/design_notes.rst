@@ -664,61 +664,132 @@ Failures
 Run times
 ---------
 
-Measured on this machine, one ngspice thread a run, with the drawn pixel from its extraction:
+Measured on this machine, one ngspice thread a run, with the drawn pixel from its extraction. The CI column
+is the time from each run folder's first file to its last in the clean-clone ``.ci/run`` at commit a46c380,
+summed over the bench's runs. That run kept all 8 cores busy, and a run under that load takes about 15% more
+CPU time than the same run alone (below).
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
+   * - Bench
      - Kit devices
-     - CPU time
-   * - ``row``, one corner, KLU
-     - 1,494
-     - 114 s at tt (about 20 s of it expanding the kit devices)
-   * - ``inl``, one sample, KLU, merged stand-ins and breakpoints, no bypass
+     - Runs in CI
+     - One run
+     - CI, all runs
+   * - ``inl``
      - 1,254
-     - 1.1 min at slow_cold and fast_hot
-   * - ``model``, one corner, with its ten offset decks
-     - up to 1,494 a deck
-     - 3.2 to 4.1 min
-   * - ``settle``, one corner or sample, reltol 3e-4
+     - 20
+     - 63 s alone, 80 s in CI, 1,557 time points
+     - 26.5 min
+   * - ``settle``
      - about 1,150
-     - 4 to 6 min, most of it the edge's DAC array
-   * - ``offset``, 100 samples at one corner
+     - 8
+     - 84 s, about 1,240 time points
+     - 11.2 min
+   * - ``model``, with its ten offset decks, row and noise decks
+     - up to 1,494 a deck
+     - 3
+     - 153 s
+     - 7.7 min
+   * - ``offset``
      - 99
-     - 1 CPU minute
-   * - ``dac``, one corner
-     - 1,052
-     - 10 s
-   * - ``pixel``, ``loop``, ``mask``, ``power``, ``noise``
-     - 94 to 1,150
-     - 2 to 12 s, ``noise`` 90 to 120 s
-   * - ``decoder``
-     - 0
-     - 6 s
-   * - ``flow`` (4 cores)
-     - 1,225 cells
-     - 195 s wall
-   * - ``make layout``
-     - 88 devices drawn
-     - 0.8 s
-   * - ``signoff run signoff/pixel.toml``
+     - 300
+     - 1.1 s
+     - 5.3 min
+   * - ``flow`` (one thread)
+     - 778 cells
+     - 1
+     - 212 s alone, 300 s in CI
+     - 5.0 min
+   * - ``code_change``
+     - 1,494
+     - 3
+     - 85 s, 604 and 207 time points
+     - 4.2 min
+   * - ``row``, ``row_uncompensated``
+     - 1,494
+     - 3 and 1
+     - 56 to 59 s, 162 time points
+     - 3.8 min
+   * - ``noise``
+     - about 1,150
+     - 3
+     - 36 s
+     - 1.8 min
+   * - ``dac``, ``pixel``, ``loop``, ``decoder``, ``logic``, ``mask``, ``headroom``, ``power``, ``unary``
+     - 0 to 1,052
+     - 57
+     - 0.8 to 21 s
+     - 3.5 min
+   * - faults (``code_resistor_digits`` reruns ``model`` at tt, ``code_unit_length`` ``row`` at tt)
      - 
-     - 18 s wall, 30 s of CPU
-   * - ``signoff run -j 8 signoff/aboline.toml``
+     - 4
+     - 6 to 115 s
+     - 2.9 min
+   * - ``signoff run signoff/pixel.toml``, setup, layout, generated netlists and pytest
      - 
-     - 20.4 minutes wall on 8 cores, 129 CPU minutes, of which the ``settle`` bench's eight runs took about 57
-       and the 20 INL samples about 28
-   * - ``.ci/run`` on a clean clone with an empty HOME (commit c31bff0)
      - 
-     - 17.8 minutes wall on 8 cores, 112 CPU minutes (6,641 s user and 107 s system), both configurations
-       SIGNOFF PASS with every figure as in the sign-off run above
+     - 
+     - under 1 min
+   * - ``.ci/run`` on a clean clone with an empty HOME (commit a46c380)
+     - 
+     - 
+     - 
+     - 12.4 minutes wall on 8 cores, 71.8 CPU minutes (4,220 s user and 91 s system), both configurations
+       SIGNOFF PASS
+   * - ``.ci/run`` before this work (commit c31bff0, on the machine that built it, which is about 1.5 times
+       faster than this one)
+     - 
+     - 
+     - 
+     - 17.8 minutes wall on 8 cores, 112 CPU minutes; the same CI took 237 CPU minutes on a slower machine
    * - ``make crossings``, with ``offset``
      - 
-     - 8.4 minutes wall on 2 cores, 19 CPU minutes
+     - 
+     - 
+     - 8.4 minutes wall on 2 cores, 19 CPU minutes (earlier benches)
    * - ``make silicon``
      - 
-     - 4.7 minutes wall on 2 cores, 9 CPU minutes
+     - 
+     - 
+     - 4.7 minutes wall on 2 cores, 9 CPU minutes (earlier benches)
+
+CI run time
+~~~~~~~~~~~
+
+CI must finish on a 2-core machine within its 120 minutes, and the specification aims at 30 minutes on 8
+cores. The aim for the CPU time of the whole ``.ci/run`` is 60 minutes on this machine, which leaves room for the
+mask register and the grid model. Before this work each of the settle bench's eight runs took more than 13 CPU
+minutes here. A baseline run of the old bench at fast_hot with its five samples, 6 runs at once beside other
+work, hit the bench's 20-minute time-out in every run (4,754 CPU s), so on a loaded machine the old CI could
+fail.
+
+Three attempts were made and recorded. The budget is still missed, and ``ci_cpu_time`` stands in
+``signoff/pending`` with the best figure, 71.8 CPU minutes.
+
+1. Bench cuts. The settle bench runs one transient from code 0 up to 64 and back (Settling after a code change).
+   The code check solves each code once with KLU and source stepping, and the row transients step up to 10 ns
+   (Operating points and row run time). The INL bench lifts the decoder bridge's input limit and lets trtol
+   reach 50 (INL measurement error and run time). The ``dac`` bench solves with KLU (36 to 20 s a run, the
+   figures unchanged but for the cell's output resistance, 166.013 against 166.011 GOhm at tt). The ``offset``
+   bench no longer solves an unread operating point at code 255 (about 0.3 s of 1.5 s a sample). The ``pixel``
+   bench steps up to 10 ns without device bypass (1,520 to 325 time points). Its charge at tt now agrees with a
+   reltol 1e-5 run to six digits, where the 2 ns limit read 2 ppm low, and pixel_sigma at fast_hot moved from
+   0.0152853 to 0.0152851. Each change's own error is recorded with it.
+2. The logic flow. It routes on one thread (631 CPU s on one thread against 698 on two, run here), reuses the
+   global router's pin access and places the cells at a density of 0.4 with two sites of padding, which takes
+   it to 212 CPU s with the same rows met (Logic flow).
+3. The transient operating point and the load. The row transient's own operating point goes through gmin
+   stepping (Operating points and row run time). Reaching it by source stepping, with the charge integrators
+   made 1 pF behind a gain of 1,000 so that the 1 pS left by source stepping cannot drain them, ran the fast_hot
+   row in 36 s against 42 s for the same deck with gmin stepping, and moved the near-to-far error from 0.2951% to
+   0.2945%. About 15 such transients run in CI, so it would save about 1.5 minutes, and it was not kept. The same
+   INL sample took 63 CPU s alone and 68 to 75 s with seven copies beside it, so running fewer benches at once
+   would save at most about 15%, about 9 minutes, and lengthen the wall time. It was not kept either.
+
+The largest share left is the 20 INL samples, 26.5 of the 71.8 minutes, where the edge's 1,020 DAC-array
+transistors are solved at each of the 1,557 time points a sample.
 
 Crossings of the ranges
 -----------------------

@@ -208,10 +208,9 @@ and the per-code INL records of a clean-clone CI run.
      - The wait after ``busy`` is 10 us (``inject_wait``). With the twenty-unit pedestal the lag decays with
        1.4 us at fast_hot, 2.3 us in a pixel 3.9 sigma slow, so 10 us leaves 0.01 and 0.12 LSB. Approaching
        the target from below cannot help at code 0, and a faster loop would need the drawn core.
-     - The project's rows settle_error (``settle`` bench: the register's own sequences 255 to 0, 0 to 64 and
-       64 to 0 on the far pixel with the row's lines and drop, inject after the wait, charge against the same
-       pixel held at the target, at most 0.25 LSB at every corner) and settle_error_samples (five samples at
-       fast_hot)
+     - The project's rows settle_error (``settle`` bench: the register's own sequence 0 to 64 and 64 to 0 on
+       the far pixel with the row's lines and drop, inject after the wait, charge against the same pixel held
+       at the target, at most 0.25 LSB at every corner) and settle_error_samples (five samples at fast_hot)
    * - 19
      - The far-pixel INL was mostly solver noise. The per-code residuals jittered by about 0.1 LSB with
        single-code spikes that also showed on the edge's code voltage, and the DNL read 0.05 to 0.06 LSB rms
@@ -219,9 +218,9 @@ and the per-code INL records of a clean-clone CI run.
        current to within reltol, about 0.27 LSB of the far pixel's 265.
      - high
      - Bypass is off. The bench merges the decoder's breakpoints within 2 ns, damps the trapezoidal step
-       (xmu 0.45), keeps trtol at 10 and checks that every code arrives within 0.5 us of its step. Its worst
-       code-by-code difference from a reltol 1e-5 run of the same sample is 0.006 LSB, and one sample costs
-       about 1.1 CPU minutes against 4.9 before.
+       (xmu 0.45), lets trtol reach 50 and checks that every code arrives within 0.5 us of its step. Its worst
+       code-by-code difference from a reltol 1e-5 run of the same sample is 0.013 LSB (at code 0), and one
+       sample costs about 63 CPU seconds on an idle machine.
      - far_inl at slow_cold and fast_hot with the DNL rms printed beside it; ``make inl-reference`` (two
        samples at fast_hot against their reltol 1e-5 reference, at most 0.02 LSB); run times in the design
        notes
@@ -326,6 +325,54 @@ Near-to-far error at fast_hot
        holds the binding 0.5% limit meanwhile.
      - near_far_error at every corner (met); a headroom row on pair B's margin and a 40 mV ground-sense test
        are not built (``pair_b_drain_room`` in ``signoff/pending``)
+
+CI cost and the low-codes repairs
+--------------------------------
+
+The design with the twenty-unit pedestal, the settle bench and the INL bench without bypass was read again,
+its clean-clone CI was run with an empty HOME on a second machine, and held-out cases were run on the extracted
+pixel. Every nominal and held-out case was within its row. The cases below remained.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 33
+     - CI cost more than a slower or a smaller machine can give. The clean-clone run took 37.8 minutes on 8
+       cores and 237 CPU minutes on the second machine, against 112 on the machine that built it, so a 2-core
+       machine could not finish it in CI's 120 minutes. The settle bench's eight runs took about 100 of those
+       minutes, although its 255-to-0 and 64-to-0 traces agree within 2% from 1 us after ``busy`` on, so
+       the lag reaches its steady value within the 64-code ramp.
+     - high
+     - The settle bench runs one transient from code 0 up to 64 and back, with the held references inside
+       it, merged breakpoints and no device bypass, about 98 CPU seconds a run against 13 minutes. The code
+       check solves each code once with KLU and source stepping, the row transients step up to 10 ns, the INL
+       bench lifts the decoder bridge's input limit and doubles its step after each code, the pixel bench
+       steps up to 10 ns, and the flow routes on one thread. Each bench's own error is shown against a
+       tight-tolerance run in the design notes. The clean-clone CI takes 12.4 minutes on 8 cores and 71.8 CPU
+       minutes on the machine that builds it, against 60, after three recorded attempts.
+     - The clean-clone CI's wall and CPU time, with each bench's share, in the design notes' run-time table;
+       ``ci_cpu_time`` in ``signoff/pending`` with its best figure
+   * - 34
+     - The INL bench kept a failed measure's value. In its 256-code loop the far source, ground, code and
+       sense voltages were read with ``meas`` and never reset, so a code whose measure failed took the
+       previous code's voltages and passed as a flat step.
+     - low
+     - Every value read in the code loop, the arrival check and the gain reads starts from -1e9 before its
+       ``meas``, and the bench stops with ``Error:`` naming the code when one is not read.
+     - The INL bench itself; a hand run of a deck cut 20 ns short of code 255's sample printed
+       ``Error: code 255 was not read`` (design notes)
+   * - 35
+     - The design notes said that an ``if`` joined by ``or`` is silently false. In ngspice-45 it takes its
+       branch like ``|``.
+     - low
+     - The note is corrected.
+     - A two-line deck run in ngspice-45 (design notes, control-language traps)
 
 Plan for the on-chip reference
 ------------------------------

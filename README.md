@@ -31,9 +31,9 @@ operating conditions, the rules for changing code, gain and mask, and its plots.
 
 ## Results
 
-Every figure below is from one run of `signoff run -j 8 signoff/aboline.toml` on 2026-12-21, on the design of
-this revision, which ended SIGNOFF PASS. The core's area is from `signoff run signoff/pixel.toml` of the same
-day.
+Every figure below is from the clean-clone run of `.ci/run` on 2026-12-21 at commit a46c380, whose
+`signoff run signoff/aboline.toml` ended SIGNOFF PASS. The benches and circuits are those of this revision. The
+core's area is from `signoff run signoff/pixel.toml` in the same CI run.
 A figure at a corner is the worst over that corner's runs (mismatch samples, codes and steering states). The
 corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot
 (ff, 1.98 V, 70 C, resistors and capacitors low). The Source column says whether a figure comes from the
@@ -43,24 +43,24 @@ schematic. Rows marked (own) are the project's own, beside the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Near-to-far error in full-scale charge | at most 0.5% | 0.004% | 0.019% | 0.297% | extracted pixel, schematic edge |
+| Near-to-far error in full-scale charge | at most 0.5% | 0.001% | 0.017% | 0.295% | extracted pixel, schematic edge |
 | Same, without compensation (reference case) | at least 8% | 13.02% |  |  | extracted pixel, schematic edge |
 | Far-pixel full-scale charge | 3.2 to 7.8 fC; 4.9 to 5.4 fC at tt | 5.336 fC | 7.008 fC | 3.927 fC | extracted pixel, schematic edge |
 | Pixel-to-pixel sigma of full-scale charge, 30 samples | at most 2% | 1.50% |  |  | extracted pixel |
-| Far-pixel INL, worst of 10 samples | at most 1 LSB (stretch 0.5) |  | 0.135 LSB | 0.128 LSB | extracted pixel, schematic edge |
+| Far-pixel INL, worst of 10 samples | at most 1 LSB (stretch 0.5) |  | 0.134 LSB | 0.127 LSB | extracted pixel, schematic edge |
 | Injection-node noise at code 16, 1 kHz to 5 MHz (.noise estimate, both steering states) | at most 400 uVrms (stretch 300) | 239 uVrms | 228 uVrms | 250 uVrms | extracted pixel, schematic edge |
 | Masked-pixel charge at code 255, 70 C | at most 0.25 LSB | 4.1e-07 LSB | 7.6e-07 LSB | 7.7e-07 LSB | extracted pixel |
 | Amplifier phase margin, least of near and far pixel, codes 0, 16, 255, both steering states | at least 55 deg | 72.8 deg | 73.7 deg | 72.4 deg | extracted pixel |
 | Pixel power at code 0 | at most 10 uW | 7.24 uW |  |  | extracted pixel |
-| Model against its own row, far full-scale charge | at most 1% | 0.015% | 0.016% | 0.017% | model against extracted pixel, schematic edge |
+| Model against its own row, far full-scale charge | at most 1% | 0.016% | 0.015% | 0.018% | model against extracted pixel, schematic edge |
 | Logic bench failures | 0 | 0 |  |  | RTL |
 | Unknown outputs after reset | 0 | 0 |  |  | RTL |
-| Routed code logic, setup slack (slow corner, 5% derate) | at least 0 ns | 32.99 ns |  |  | routed netlist |
-| Routed code logic, hold slack (fast corner, 5% derate) | at least 0 ns | 0.099 ns |  |  | routed netlist |
+| Routed code logic, setup slack (slow corner, 5% derate) | at least 0 ns | 33.26 ns |  |  | routed netlist |
+| Routed code logic, hold slack (fast corner, 5% derate) | at least 0 ns | 0.097 ns |  |  | routed netlist |
 | Routed code logic, DRC violations | 0 | 0 |  |  | routed layout |
 | Routed code logic, antenna violations | 0 | 0 |  |  | routed layout |
 | Offset sigma over the pedestal voltage, 100 samples (own) | at most 0.222 | 0.120 | 0.107 | 0.138 | extracted pixel |
-| Far-pixel charge 10 us after `busy`, against the pixel held at the target, worst of 255 to 0, 0 to 64 and 64 to 0 (own) | at most 0.25 LSB | 0.006 LSB | 0.015 LSB | 0.010 LSB; 0.038 LSB worst of 5 samples | extracted pixel, schematic edge |
+| Far-pixel charge 10 us after `busy`, against the pixel held at the target, worst of 0 to 64 and 64 to 0 (own) | at most 0.25 LSB | 0.002 LSB | 0.002 LSB | 0.010 LSB; 0.040 LSB worst of 5 samples | extracted pixel, schematic edge |
 | Charge into a masked far pixel in any clock period of a code change (own) | at most 0.25 LSB | 0.020 LSB | 0.019 LSB | 0.020 LSB | extracted pixel, schematic edge |
 | Pass source movement for 10 mV of ground sense (own) | 9.8 to 10.2 mV | 9.99 mV | 10.00 mV | 9.86 mV | extracted pixel |
 | Model against its own row, far ground rise at code 255 (own) | at most 1% | 0.10% | 0.78% | 0.34% | model against extracted pixel, schematic edge |
@@ -80,7 +80,7 @@ schematic. Rows marked (own) are the project's own, beside the specification's.
 
 The stretch rows are an INL of 0.5 LSB and a noise of 300 uVrms. They gate nothing, and both are met. The INL
 bench runs without device bypass, and its INL differs from a run of the same sample at reltol 1e-5 by at most
-0.006 LSB at any code, so the INL figures are the circuit's own. The far pixel's DNL is at most 0.009 LSB rms
+0.013 LSB at code 0 and 0.009 LSB at any other code, so the INL figures are the circuit's own. The far pixel's DNL is at most 0.009 LSB rms
 in every sample. The pixel sigma, the pixel power, the uncompensated case and the logic rows are judged once,
 at tt or without corners. The drawn core also passes DRC in Magic and KLayout and LVS in
 `signoff run signoff/pixel.toml`, which holds the masked-charge row on the extraction at every corner.
@@ -91,7 +91,7 @@ prediction of 3.1 mV. At the model's sigma the pedestal still stands 5.7 sigma a
 is least, and the model puts the share of 64-pixel rows that hold a pixel cut off at code 0 at 6e-7.
 
 The `code_change` bench also prints the charge of a direct jump from code 0 to 255 without the register, for
-comparison: 12.0 LSB into the far front end at tt, 10.5 at slow_cold and 13.5 at fast_hot, which is 0.047,
+comparison: 12.0 LSB into the far front end at tt, 10.4 at slow_cold and 13.5 at fast_hot, which is 0.047,
 0.041 and 0.053 LSB for each of its 255 steps. The far-pixel INL at low gain was recorded at fast_hot with
 `make lowgain-inl` (10 samples, outside CI): at most 0.170 LSB. The short benches at the crossings of the
 ranges were recorded with `make crossings` on this design, and the record is in the design notes.
@@ -127,11 +127,12 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 `signoff/pending`, with its reason and best figure. The sign-off builds nothing, so you run `make layout`
 before `signoff run signoff/pixel.toml`.
 
-`signoff run -j 8 signoff/aboline.toml` ended SIGNOFF PASS on 2026-12-21 on the design of this revision, in
-20 minutes on 8 cores and 129 CPU minutes. The clean-clone `.ci/run` of the same design ended SIGNOFF PASS on
-both configurations with the same figures, in 17.8 minutes on 8 cores and 112 CPU minutes. The rows left in `signoff/pending` are the parts of the specification not built yet (the
-mask register and the array's supply grid model) and the planned fix of pair B's drain room, under keys of the
-project's own.
+The clean-clone `.ci/run` at commit a46c380 ended SIGNOFF PASS on both configurations on 2026-12-21, in 12.4
+minutes on 8 cores and 71.8 CPU minutes (4,220 s user and 91 s system). The CPU time is over the aim of 60
+minutes, and stands in `signoff/pending` as `ci_cpu_time` with the attempts recorded in the design notes. The
+other rows left in `signoff/pending` are the parts of the specification not built yet (the mask register and
+the array's supply grid model), the planned fix of pair B's drain room and the on-chip reference, under keys of
+the project's own.
 
 ## Benches
 
