@@ -83,7 +83,7 @@ else
   end
 end
 
-* Read four inject edges: the pixel held at 0 from the operating point, 0 to 64, the pixel held at 64
+* Read four inject edges: the pixel held at 0 from the operating point, 0 to 64, the pixel held at 64, 64 to 0
 * The pixel held at 64 is read twice the wait after busy falls, after the 0 to 64 read.
 let reads = vector(4)
 let reads[0] = hold_inject
