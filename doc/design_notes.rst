@@ -376,8 +376,10 @@ code_change`` at each corner). A direct jump from code 0 to 255 put 11.4 LSB int
 9.8 at slow_cold and 12.9 at fast_hot. The code register now moves one LSB per clock, and the worst clock
 period of its sequence (125 up to 129 across the major carry, a reload, down to 122) put 0.020 LSB at tt,
 0.019 at slow_cold and 0.020 at fast_hot, against the project's limit of 0.25 LSB. That is less than the
-0.06 LSB of a whole step, because the code line settles with a time constant near 0.1 us and spreads each
-step over several 50 ns clocks.
+0.06 LSB of a whole step only because the sequence is short. The far rail settles over many 50 ns clocks, so
+each step's charge is spread over them; in a change of a few codes little of it overlaps, but in a longer
+change the steps overlap and a clock period carries up to about one whole step. The bench's figure holds for
+its own sequence alone.
 
 Noise band
 ----------

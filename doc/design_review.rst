@@ -327,7 +327,7 @@ Near-to-far error at fast_hot
        are not built (``pair_b_drain_room`` in ``signoff/pending``)
 
 CI cost and the low-codes repairs
---------------------------------
+---------------------------------
 
 The design with the twenty-unit pedestal, the settle bench and the INL bench without bypass was read again,
 its clean-clone CI was run with an empty HOME on a second machine, and held-out cases were run on the extracted
@@ -373,6 +373,25 @@ pixel. Every nominal and held-out case was within its row. The cases below remai
      - low
      - The note is corrected.
      - A two-line deck run in ngspice-45 (design notes, control-language traps)
+
+Headline claims
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 36
+     - The 0.5% claim fails with fast NMOS, slow PMOS at 70 C; 0.02 LSB a clock period holds for short code
+       changes only.
+     - low
+     - Both narrowed in README and datasheet.
+     - Whole-row runs of both cases; not in CI
 
 Plan for the on-chip reference
 ------------------------------

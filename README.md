@@ -3,9 +3,12 @@
 Aboline is an 8-bit test-charge injector for the pixel front ends of a photon-counting X-ray chip, designed at
 transistor level on SKY130. One edge DAC serves a row of 64 pixels, and each pixel injects a known charge
 into its front end, from 0.39 fC at code 0 to about 5.3 fC at code 255 in steps of about 0.019 fC. The far
-pixel of the row gets the same full-scale charge as the near pixel within 0.5%, although the row ground rises
-about 40 mV along the row. Each pixel's amplifier references its current to its own ground (Kelvin
-compensation), where an injector that returns its current on the row ground loses 13.0% at the far end.
+pixel of the row gets the same full-scale charge as the near pixel within 0.5% at typical, slow and fast
+process corners over the supply and temperature ranges, although the row ground rises about 40 mV along the
+row. Each pixel's amplifier references its current to its own ground (Kelvin compensation), where an injector
+that returns its current on the row ground loses 13.0% at the far end. With fast NMOS and slow PMOS at 70 C
+the error exceeds 0.5%, because the ground-sense pair (pair B) of the far pixel's amplifier runs out of drain
+room.
 
 ```
  edge of the row                                      each of 64 pixels (pixel, the drawn core)
@@ -61,7 +64,7 @@ schematic. Rows marked (own) are the project's own, beside the specification's.
 | Routed code logic, antenna violations | 0 | 0 |  |  | routed layout |
 | Offset sigma over the pedestal voltage, 100 samples (own) | at most 0.222 | 0.120 | 0.107 | 0.138 | extracted pixel |
 | Far-pixel charge 10 us after `busy`, against the pixel held at the target, worst of 0 to 64 and 64 to 0 (own) | at most 0.25 LSB | 0.002 LSB | 0.002 LSB | 0.010 LSB; 0.040 LSB worst of 5 samples | extracted pixel, schematic edge |
-| Charge into a masked far pixel in any clock period of a code change (own) | at most 0.25 LSB | 0.020 LSB | 0.019 LSB | 0.020 LSB | extracted pixel, schematic edge |
+| Charge into a masked far pixel in any clock period of the register's sequence, four codes up and seven down (own) | at most 0.25 LSB | 0.020 LSB | 0.019 LSB | 0.020 LSB | extracted pixel, schematic edge |
 | Pass source movement for 10 mV of ground sense (own) | 9.8 to 10.2 mV | 9.99 mV | 10.00 mV | 9.86 mV | extracted pixel |
 | Model against its own row, far ground rise at code 255 (own) | at most 1% | 0.10% | 0.78% | 0.34% | model against extracted pixel, schematic edge |
 | Charge of one code step at the far pixel (own) | 18.5 to 20.4 aF at tt | 19.40 aF |  |  | model |

@@ -3,9 +3,11 @@
 Aboline injects a known test charge into the pixel front ends of a photon-counting X-ray chip. One edge DAC
 serves a row of 64 pixels, and each pixel's core steps a 10 fF capacitor into its front end. An 8-bit code sets
 the charge from 0.39 fC at code 0 to about 5.3 fC at code 255 in steps of about 0.019 fC. The far pixel of
-the row gets the same full-scale charge as the near pixel within 0.5%, although the row ground rises about
-40 mV along the row, because each pixel references its current to its own ground (Kelvin compensation). The
-IP is designed at transistor level on SKY130.
+the row gets the same full-scale charge as the near pixel within 0.5% at typical, slow and fast process
+corners over the supply and temperature ranges, although the row ground rises about 40 mV along the row,
+because each pixel references its current to its own ground (Kelvin compensation). With fast NMOS and slow
+PMOS at 70 C the error exceeds 0.5%, because the ground-sense pair (pair B) of the far pixel's amplifier runs
+out of drain room. The IP is designed at transistor level on SKY130.
 
 ## Block diagram
 
@@ -124,8 +126,9 @@ The load and dummy of every pixel return to the local row supply, whose drop fol
 therefore moves every pixel's supply, and the far pixels' most, and that step reaches `q` through the
 injection capacitor whether the pixel is masked or not. You change the code only through the code register,
 which moves the code one LSB a clock. One whole code step puts 0.04 to 0.05 LSB into a far front end (a
-direct jump from code 0 to 255 puts in 12 LSB at tt, over its 255 steps), and the row spreads it over several
-clock periods, so the charge in any one 50 ns clock period of a code change is at most 0.02 LSB.
+direct jump from code 0 to 255 puts in 12 LSB at tt, over its 255 steps). A change of a few codes puts at most
+0.02 LSB into any 50 ns clock period, but in a longer change the steps overlap and each clock period carries
+up to about one whole step.
 
 - Load a new code with `load` high for one clock. A new load replaces the target, even while the code moves.
 - Wait until `busy` is low, then 10 us more before the next inject edge. After a downward change the pixel
@@ -170,7 +173,7 @@ schematic. Rows marked (own) are the project's own, beside the specification's.
 | Routed code logic, antenna violations | 0 | 0 |  |  | routed layout |
 | Offset sigma over the pedestal voltage, 100 samples (own) | at most 0.222 | 0.120 | 0.107 | 0.138 | extracted pixel |
 | Far-pixel charge 10 us after `busy`, against the pixel held at the target, worst of 0 to 64 and 64 to 0 (own) | at most 0.25 LSB | 0.002 LSB | 0.002 LSB | 0.010 LSB; 0.040 LSB worst of 5 samples | extracted pixel, schematic edge |
-| Charge into a masked far pixel in any clock period of a code change (own) | at most 0.25 LSB | 0.020 LSB | 0.019 LSB | 0.020 LSB | extracted pixel, schematic edge |
+| Charge into a masked far pixel in any clock period of the register's sequence, four codes up and seven down (own) | at most 0.25 LSB | 0.020 LSB | 0.019 LSB | 0.020 LSB | extracted pixel, schematic edge |
 | Pass source movement for 10 mV of ground sense (own) | 9.8 to 10.2 mV | 9.99 mV | 10.00 mV | 9.86 mV | extracted pixel |
 | Model against its own row, far ground rise at code 255 (own) | at most 1% | 0.10% | 0.78% | 0.34% | model against extracted pixel, schematic edge |
 | Charge of one code step at the far pixel (own) | 18.5 to 20.4 aF at tt | 19.40 aF |  |  | model |
